@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile  kakapo-pixel build, benches and tests
+# ----------------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= ihp-sg13g2
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+CORNER    ?= tt
+
+KIT       := $(PDK_ROOT)/$(PDK)
+XSCHEMRC  := $(KIT)/libs.tech/xschem/xschemrc
+XHOME     := $(CURDIR)/build/home
+NETDIR    := build/netlist
+
+export PDK_ROOT PDK
+
+# Leaf cells
+CELLS :=
+NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
+
+.PHONY: all netlists test sim clean
+all: netlists
+
+# ---- Schematic netlists ------------------------------------------------------
+# xschem runs in parallel can exit 1 with no netlist unless each has its own
+# undo store, so every call keeps its undo in memory and HOME has a .xschem.
+netlists: $(NETLISTS)
+
+$(NETDIR)/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(XHOME)/.xschem $(@D)
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ---- Benches -----------------------------------------------------------------
+# make sim BENCH=buf_pm CORNER=slow
+sim: netlists
+	$(SIGNOFF) sim signoff/pixel.toml $(BENCH) --corner $(CORNER)
+
+# ---- Tests -------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
