@@ -1,0 +1,136 @@
+# ----------------------------------------------------------------------------
+# measure.py  rate, phase widths and pulse charges from traces
+# ----------------------------------------------------------------------------
+import math
+import sys
+
+import numpy as np
+
+
+class TraceError(Exception):
+    pass
+
+
+# ---- Trace reading -----------------------------------------------------------
+# ngspice wrdata with wr_singlescale and wr_vecnames: one header line of
+# names, then one time column followed by the vectors.
+def read_trace(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TraceError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise TraceError(f"{path}: too few lines")
+    names = lines[0]
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError as error:
+        raise TraceError(f"{path}: unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise TraceError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise TraceError(f"{path}: value not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise TraceError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(trace, name):
+    if name not in trace:
+        raise TraceError(f"no column {name}")
+    return trace[name]
+
+
+# ---- Edges -------------------------------------------------------------------
+def crossings(time, value, level, rising=True):
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pulses(time, value, level):
+    """Start and end of every whole high pulse."""
+    rises = crossings(time, value, level, True)
+    falls = crossings(time, value, level, False)
+    result = []
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            result.append((start, later[0]))
+    return result
+
+
+def rate_hz(time, value, level):
+    """Rate from the first to the second rising edge."""
+    rises = crossings(time, value, level, True)
+    if len(rises) < 2:
+        raise TraceError(f"{len(rises)} rising edges, two needed")
+    return 1.0 / (rises[1] - rises[0])
+
+
+# ---- Charge balance ----------------------------------------------------------
+# Charge is integrated from the start of the cathodic phase to the start of
+# Zero, so leakage into the electrode during the gap counts against balance.
+def balance(time, current, cath, anod, zero, level):
+    cathodic = crossings(time, cath, level, True)
+    if not len(cathodic):
+        raise TraceError("no cathodic phase")
+    start = cathodic[0]
+    anodic = crossings(time, anod, level, True)
+    zeroes = crossings(time, zero, level, True)
+    anod_start = next((a for a in anodic if a > start), None)
+    zero_start = next((z for z in zeroes if z > start), None)
+    if anod_start is None or zero_start is None or zero_start < anod_start:
+        raise TraceError("phases out of order")
+    q_cath = integrate(time, current, start, anod_start)
+    q_total = integrate(time, current, start, zero_start)
+    if q_cath == 0:
+        raise TraceError("no cathodic charge")
+    return {
+        "q_cath_nc": -q_cath * 1e9,
+        "q_anod_nc": (q_total - q_cath) * 1e9,
+        "imbalance_pct": abs(q_total / q_cath) * 100.0,
+        "imbalance_signed_pct": -q_total / q_cath * 100.0,
+    }
+
+
+def integrate(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, value)
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2.0)
+
+
+def worst(values):
+    """Largest magnitude, whatever the order."""
+    values = list(values)
+    if not values or any(math.isnan(v) for v in values):
+        raise TraceError("no value to pick from")
+    return max(values, key=abs)
+
+
+# ---- Command line ------------------------------------------------------------
+def main(argv):
+    if len(argv) != 7 or argv[0] != "balance":
+        print("usage: balance FILE CURRENT CATH ANOD ZERO LEVEL", file=sys.stderr)
+        return 2
+    try:
+        trace = read_trace(argv[1])
+        figures = balance(column(trace, "time"), column(trace, argv[2]), column(trace, argv[3]),
+                          column(trace, argv[4]), column(trace, argv[5]), float(argv[6]))
+    except (TraceError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
