@@ -45,3 +45,14 @@ test:
 
 clean:
 	rm -rf build
+
+# ---- Sequencer ---------------------------------------------------------------
+SEQ_SOURCES := rtl/seq.sv rtl/seq_tb.sv
+
+build/seq/seq_tb.vvp: $(SEQ_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(SEQ_SOURCES)
+
+.PHONY: seq_tb
+seq_tb: build/seq/seq_tb.vvp
+	vvp -n $<

@@ -15,7 +15,8 @@ sampling capacitor), and a SystemVerilog sequencer makes each event a charge-bal
 
 ## 1 Status
 
-The project holds its build, test and sign-off frame only. No block, bench, sequencer or model exists yet,
+The project holds its build, test and sign-off frame, the sequencer RTL with its self-checking Icarus
+testbench (rows seq_bench and seq_reset met), and the pulse measurement code. No analog block exists yet,
 so every row of the specification stands in `signoff/pending` with that reason, and the last `signoff run`
 (on this tree, with no bench) ended in SIGNOFF OPEN with every specification row open. The table of
 results will be filled from signoff's spec table once the blocks exist.
