@@ -17,8 +17,9 @@ sampling capacitor), and a SystemVerilog sequencer makes each event a charge-bal
 
 The project holds its build, test and sign-off frame, the sequencer RTL with its self-checking Icarus
 testbench (rows seq_bench and seq_reset met), and the pulse measurement code. No analog block exists yet,
-so every row of the specification stands in `signoff/pending` with that reason, and the last `signoff run`
-(on this tree, with no bench) ended in SIGNOFF OPEN with every specification row open. The table of
+so every other row of the specification stands in `signoff/pending` with that reason. The last
+`signoff run` on this tree ended in SIGNOFF OPEN, with seq_bench and seq_reset met, the planted logic fault
+caught, and every other specification row open. The table of
 results will be filled from signoff's spec table once the blocks exist.
 
 ## 2 Commands
