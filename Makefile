@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PDK_ROOT  ?= /opt/pdk
-PDK       ?= ihp-sg13g2
+PDK       := ihp-sg13g2
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 CORNER    ?= tt
@@ -16,7 +16,7 @@ NETDIR    := build/netlist
 export PDK_ROOT PDK
 
 # Leaf cells
-CELLS :=
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
 .PHONY: all netlists test sim clean
@@ -25,7 +25,7 @@ all: netlists
 # ---- Schematic netlists ------------------------------------------------------
 # xschem runs in parallel can exit 1 with no netlist unless each has its own
 # undo store, so every call keeps its undo in memory and HOME has a .xschem.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(NETDIR)/seq.spice
 
 $(NETDIR)/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(XHOME)/.xschem $(@D)
@@ -56,3 +56,19 @@ build/seq/seq_tb.vvp: $(SEQ_SOURCES)
 .PHONY: seq_tb
 seq_tb: build/seq/seq_tb.vvp
 	vvp -n $<
+
+# Synthesis to the kit's cells at the typical Liberty corner, written as a
+# SPICE netlist so the sequencer runs as transistors in the chain
+STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
+SEQ_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+build/seq/seq.json: rtl/seq.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -p "read_slang $< --top seq; synth -top seq -flatten; \
+	  dfflibmap -liberty $(SEQ_LIB); abc -liberty $(SEQ_LIB); opt_clean -purge; \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean -purge; write_json $@"
+
+$(NETDIR)/seq.spice: build/seq/seq.json scripts/seq_spice.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/seq_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
