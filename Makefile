@@ -25,7 +25,7 @@ all: netlists
 # ---- Schematic netlists ------------------------------------------------------
 # xschem runs in parallel can exit 1 with no netlist unless each has its own
 # undo store, so every call keeps its undo in memory and HOME has a .xschem.
-netlists: $(NETLISTS) $(NETDIR)/seq.spice
+netlists: $(NETLISTS) $(NETDIR)/seq.spice $(NETDIR)/seq_xspice.spice
 
 $(NETDIR)/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(XHOME)/.xschem $(@D)
@@ -72,3 +72,16 @@ build/seq/seq.json: rtl/seq.sv
 $(NETDIR)/seq.spice: build/seq/seq.json scripts/seq_spice.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/seq_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# The same logic as generic gates for the chain, run as XSPICE registers and
+# gates behind kit port buffers. The kit flip-flops as transistors stall
+# ngspice at clock edges and cost about a minute a simulated millisecond.
+build/seq/seq_gates.json: rtl/seq.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -p "read_slang $< --top seq; synth -top seq -flatten; \
+	  dfflegalize -cell \$$_DFF_PN0_ 01 -cell \$$_DFF_PN1_ 01; \
+	  abc -g AND,NAND,OR,NOR,XOR,XNOR; opt_clean -purge; write_json $@"
+
+$(NETDIR)/seq_xspice.spice: build/seq/seq_gates.json scripts/seq_xspice.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/seq_xspice.py $< $@
