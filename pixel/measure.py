@@ -100,6 +100,64 @@ def balance(time, current, cath, anod, zero, level):
     }
 
 
+# ---- Whole channel -----------------------------------------------------------
+# Rate from the first to the second event, against 100 Hz per volt of held
+# signal, and the phases of the pulse that the second event starts.
+FULL_SCALE_HZ = 100.0
+PHASES_US = {"cath_us": 500.0, "gap_us": 100.0, "anod_us": 500.0, "zero_us": 1000.0}
+
+
+def chain(time, signal, evt, cath, anod, zero, level):
+    events = crossings(time, evt, level, True)
+    if len(events) < 2:
+        raise TraceError(f"{len(events)} events, two needed")
+    first, second = events[0], events[1]
+    held = float(np.mean(signal[(time >= first) & (time <= second)]))
+    rate = 1.0 / (second - first)
+    expected = FULL_SCALE_HZ * held
+    figures = {
+        "signal_v": held,
+        "rate_hz": rate,
+        "rate_expected_hz": expected,
+        "rate_err_pct": abs(rate - expected) / FULL_SCALE_HZ * 100.0,
+    }
+
+    cathodic = [p for p in pulses(time, cath, level) if p[0] > second]
+    if not cathodic:
+        raise TraceError("no whole pulse after the second event")
+    cath_start, cath_end = cathodic[0]
+    anodic = [p for p in pulses(time, anod, level) if p[0] > cath_end]
+    if not anodic:
+        raise TraceError("no whole anodic phase")
+    anod_start, anod_end = anodic[0]
+    zeroes = [p for p in pulses(time, zero, level) if p[0] >= anod_end - 1e-6]
+    if not zeroes:
+        raise TraceError("no whole Zero phase")
+    zero_start, zero_end = zeroes[0]
+    widths = {
+        "cath_us": (cath_end - cath_start) * 1e6,
+        "gap_us": (anod_start - cath_end) * 1e6,
+        "anod_us": (anod_end - anod_start) * 1e6,
+        "zero_us": (zero_end - zero_start) * 1e6,
+    }
+    figures.update(widths)
+    figures["width_err_pct"] = max(abs(widths[name] / PHASES_US[name] - 1.0) * 100.0 for name in widths)
+    figures["err_pct"] = max(figures["rate_err_pct"], figures["width_err_pct"])
+    return figures
+
+
+def cpu_seconds(log_path):
+    """ngspice's own analysis time, from its log."""
+    try:
+        text = open(log_path).read()
+    except OSError as error:
+        raise TraceError(f"cannot read {log_path}: {error}") from error
+    for line in text.splitlines():
+        if line.strip().startswith("Total analysis time (seconds)"):
+            return float(line.split("=")[1])
+    raise TraceError(f"{log_path}: no analysis time")
+
+
 def integrate(time, value, start, stop):
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
@@ -116,14 +174,26 @@ def worst(values):
 
 
 # ---- Command line ------------------------------------------------------------
+USAGE = """usage: balance FILE CURRENT CATH ANOD ZERO LEVEL
+       chain FILE LOG
+chain reads columns signal, evt, cath, anod and zero, the logic ones as a
+share of their supply, and ngspice's log for its analysis time."""
+
+
 def main(argv):
-    if len(argv) != 7 or argv[0] != "balance":
-        print("usage: balance FILE CURRENT CATH ANOD ZERO LEVEL", file=sys.stderr)
-        return 2
     try:
-        trace = read_trace(argv[1])
-        figures = balance(column(trace, "time"), column(trace, argv[2]), column(trace, argv[3]),
-                          column(trace, argv[4]), column(trace, argv[5]), float(argv[6]))
+        if len(argv) == 7 and argv[0] == "balance":
+            trace = read_trace(argv[1])
+            figures = balance(column(trace, "time"), column(trace, argv[2]), column(trace, argv[3]),
+                              column(trace, argv[4]), column(trace, argv[5]), float(argv[6]))
+        elif len(argv) == 3 and argv[0] == "chain":
+            trace = read_trace(argv[1])
+            figures = chain(*(column(trace, name) for name in
+                              ("time", "signal", "evt", "cath", "anod", "zero")), 0.5)
+            figures["cpu_s"] = cpu_seconds(argv[2])
+        else:
+            print(USAGE, file=sys.stderr)
+            return 2
     except (TraceError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -56,3 +56,43 @@ def test_single_edge_fails():
     trace = measure.read_trace(CASES / "pulse_short_anod.txt")
     with pytest.raises(measure.TraceError):
         measure.rate_hz(trace["time"], trace["v(cath)"], 1.65)
+
+
+# ---- Whole channel -----------------------------------------------------------
+def chain_of(name):
+    trace = measure.read_trace(CASES / name)
+    return measure.chain(*(trace[key] for key in ("time", "signal", "evt", "cath", "anod", "zero")), 0.5)
+
+
+def test_chain_rate_and_phases():
+    figures = chain_of("chain_90hz.txt")
+    assert figures["rate_hz"] == pytest.approx(90.0, rel=1e-4)
+    assert figures["rate_expected_hz"] == pytest.approx(90.0, rel=1e-4)
+    assert figures["cath_us"] == pytest.approx(500.0, abs=0.5)
+    assert figures["gap_us"] == pytest.approx(100.0, abs=0.5)
+    assert figures["anod_us"] == pytest.approx(500.0, abs=0.5)
+    assert figures["zero_us"] == pytest.approx(1000.0, abs=0.5)
+    assert figures["err_pct"] < 0.5
+
+
+def test_chain_rate_against_half_the_signal():
+    figures = chain_of("chain_half_signal.txt")
+    assert figures["rate_err_pct"] == pytest.approx(45.0, abs=0.1)
+    assert figures["err_pct"] == pytest.approx(45.0, abs=0.1)
+
+
+def test_chain_short_anodic_phase():
+    figures = chain_of("chain_short_anod.txt")
+    assert figures["anod_us"] == pytest.approx(400.0, abs=0.5)
+    assert figures["width_err_pct"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_chain_one_event_fails():
+    with pytest.raises(measure.TraceError):
+        chain_of("chain_one_event.txt")
+
+
+def test_cpu_time_from_log():
+    assert measure.cpu_seconds(CASES / "ngspice_tail.log") == pytest.approx(52.9219)
+    with pytest.raises(measure.TraceError):
+        measure.cpu_seconds(CASES / "square_80hz.txt")

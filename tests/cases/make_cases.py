@@ -30,3 +30,46 @@ header = ["time", "i(vel)", "v(cath)", "v(anod)", "v(zero)"]
 write("pulse_short_anod.txt", header, zip(time, current, cath, anod, zero))
 current = np.where(cath > 0, -30e-6, 0.0) + np.where(anod > 0, 30.6e-6, 0.0)
 write("pulse_long_anod.txt", header, zip(time, current, cath, anod, zero))
+
+
+# Whole channel at 90 Hz and 0.9 V: events at 12 ms and 12 ms + 1/90 s, each
+# starting a pulse 200 us later. The first pulse has a short cathodic phase,
+# so a measurement that takes the wrong pulse reads 10 % off.
+def ramp_pulse(time, start, stop, rise=2e-6):
+    up = np.clip((time - start) / rise + 0.5, 0.0, 1.0)
+    down = np.clip((time - stop) / rise + 0.5, 0.0, 1.0)
+    return up - down
+
+
+def chain_trace(name, signal, anodic_us=500.0, events=(12e-3, 12e-3 + 1 / 90.0)):
+    edges = []
+    for index, t in enumerate(events):
+        start = t + 200e-6
+        cath_us = 450.0 if index == 0 else 500.0
+        anod_start = start + (cath_us + 100.0) * 1e-6
+        anod_stop = anod_start + anodic_us * 1e-6
+        edges.append((t, start, cath_us, anod_start, anod_stop))
+
+    # Coarse grid plus both ends of every ramp, so linear interpolation is exact
+    corners = [e + side * 1e-6 for edge in edges for e in
+               (edge[0], edge[0] + 100e-6, edge[1], edge[1] + edge[2] * 1e-6,
+                edge[3], edge[4], edge[4] + 1e-3) for side in (-1, 1)]
+    time = np.unique(np.concatenate((np.arange(0, 26e-3, 50e-6), corners)))
+
+    evt = sum(ramp_pulse(time, t, t + 100e-6) for t in events)
+    cath = np.zeros_like(time)
+    anod = np.zeros_like(time)
+    zero = np.zeros_like(time)
+    for t, start, cath_us, anod_start, anod_stop in edges:
+        cath += ramp_pulse(time, start, start + cath_us * 1e-6)
+        anod += ramp_pulse(time, anod_start, anod_stop)
+        zero += ramp_pulse(time, anod_stop, anod_stop + 1e-3)
+    level = np.full_like(time, signal)
+    write(name, ["time", "signal", "evt", "cath", "anod", "zero"],
+          zip(time, level, evt, cath, anod, zero))
+
+
+chain_trace("chain_90hz.txt", 0.9)
+chain_trace("chain_half_signal.txt", 0.45)
+chain_trace("chain_short_anod.txt", 0.9, anodic_us=400.0)
+chain_trace("chain_one_event.txt", 0.9, events=(12e-3,))
