@@ -85,3 +85,13 @@ build/seq/seq_gates.json: rtl/seq.sv
 $(NETDIR)/seq_xspice.spice: build/seq/seq_gates.json scripts/seq_xspice.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/seq_xspice.py $< $@
+
+# The kit-cell sequencer alone; results are kept in doc/notes/seq-kit-flops.md
+.PHONY: seq_gates
+seq_gates: $(NETDIR)/seq.spice
+	$(SIGNOFF) sim benches/seq_gates.toml seq_gates --corner $(CORNER)
+
+# The VCO schematics are written by a script; edit the script, then run this
+.PHONY: vco_cells
+vco_cells:
+	$(PYTHON) scripts/vco_cells.py cells

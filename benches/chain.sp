@@ -1,0 +1,73 @@
+* chain  whole channel from photodiode to electrode
+* ----------------------------------------------------------------------------
+* chain.sp  one frame of light, two events and the second pulse
+* ----------------------------------------------------------------------------
+.include $ROOT/build/netlist/seq_xspice.spice
+.include $ROOT/spice/vco.spice
+.include $ROOT/spice/pixel_channel.spice
+
+.param light = 33p
+
+* ---- Supplies and references -------------------------------------------------
+* Everything ramps up from zero in 5 us, so the operating point is trivial and
+* every latch settles through its own power-up path.
+vdd    VDD    0 pwl(0 0 5u {vdd})
+vddd   VDDD   0 pwl(0 0 5u {vddd})
+vdark  VDARKS 0 pwl(0 0 5u 1.3)
+rdark  VDARKS VDARK 1k
+iref   IREF   0 pwl(0 0 5u 1u)
+rref   IREF   0 100meg
+cref   IREF   0 1p
+vmid   VMIDS  0 pwl(0 0 5u {vdd/2})
+rmid   VMIDS  VMID 100
+
+* ---- Static selects ------------------------------------------------------------
+vrng   RNGS   0 pwl(0 0 5u {vdd})
+rrng   RNGS   RNG 10k
+visel  ISELS  0 pwl(0 0 5u {vdd})
+risel  ISELS  ISEL 10k
+
+* ---- Photodiode ----------------------------------------------------------------
+* About 0.9 V of signal after 2 ms of integration
+cpd    PD     0 50f
+iph    PD     0 {light}
+
+* ---- Frame ---------------------------------------------------------------------
+* The previous frame's sample tracks during the pixel reset, so the hold node
+* starts with an operating point. RSTN rises after that sample, and the VCO
+* stays cleared until the end of the next one.
+vrstb  RSTBS  0 pwl(0 0 20u 0 21u {vdd})
+rrstb  RSTBS  RSTB 1k
+vsmp   SMPS   0 pwl(0 0 5u {vdd} 10u {vdd} 11u 0 2020u 0 2021u {vdd} 2040u {vdd} 2041u 0)
+rsmp   SMPS   SMP 1k
+vrstn  RSTNS  0 pwl(0 0 30u 0 30.02u {vddd})
+rrstn  RSTNS  RSTN 1k
+vclk   CLKS   0 pulse(0 {vddd} 50u 20n 20n 49.98u 100u)
+rclk   CLKS   CLK 1k
+
+* ---- Channel and electrode ----------------------------------------------------
+xch    VDD 0 VDDD PD RSTB SMP VDARK IREF CLK RSTN RNG ISEL ELEC VMID EVT pixel_channel
+cevt   EVT    0 10f
+relec  ELEC   ELECR 10k
+celec  ELECR  ELECM 100n
+velec  ELECM  VMID 0
+
+.option method=gear
+.tran 1u 28m 0 5u
+
+.control
+save v(vdark) v(xch.hold) v(evt) v(vddd) v(vdd) v(xch.cathh) v(xch.anodh) v(xch.zeroh)
++    v(xch.vcoout) i(velec)
+run
+
+* Trace for the measurement
+let signal = v(vdark) - v(xch.hold)
+let evt = v(evt) / v(vddd)
+let cath = v(xch.cathh) / v(vdd)
+let anod = v(xch.anodh) / v(vdd)
+let zero = v(xch.zeroh) / v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt signal evt cath anod zero
+.endc
+.end
