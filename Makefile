@@ -95,3 +95,35 @@ seq_gates: $(NETDIR)/seq.spice
 .PHONY: vco_cells
 vco_cells:
 	$(PYTHON) scripts/vco_cells.py cells
+
+# ---- Newton-limited MOS model ----------------------------------------------
+# The kit's PSP 103 has no $limit, so ngspice stalls on NaN at switching edges
+# (doc/notes/seq-kit-flops.md). This builds a limited copy from the kit's own
+# source, and an ngspice start-up file that loads it in place of the kit's.
+OSDI := build/osdi
+
+$(OSDI)/psp103.osdi: models/psp103-limiting.patch
+	rm -rf $(OSDI)/psp103 && mkdir -p $(OSDI)
+	cp -r $(KIT)/libs.tech/verilog-a/psp103 $(OSDI)/psp103
+	patch -s -d $(OSDI)/psp103 -p1 < $<
+	cd $(OSDI)/psp103 && openvaf --target_cpu generic -D__NGSPICE__ psp103.va -o ../psp103.osdi
+
+$(OSDI)/.spiceinit: $(OSDI)/psp103.osdi
+	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; echo "set norefvalue"; echo "set numdgt=10"; \
+	  for model in mosvar psp103_nqs r3_cmc; do echo "osdi $(KIT)/libs.tech/ngspice/osdi/$$model.osdi"; done; \
+	  echo "osdi $(CURDIR)/$(OSDI)/psp103.osdi"; \
+	  echo "setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )"; } > $@
+
+# ---- Stand-in runs with the limited model ------------------------------------
+# signoff loads the kit's psp103.osdi ahead of any the project lists, so it
+# can't run the limited model. This assembles a bench through signoff sim,
+# whose own run may stall, and runs that deck again with the limited model.
+# make own BENCH=vco_fs CORNER=tt
+OWN := build/own/$(BENCH)/spec/$(BENCH)/$(CORNER)
+
+.PHONY: own
+own: netlists $(OSDI)/.spiceinit
+	-$(SIGNOFF) sim signoff/pixel.toml $(BENCH) --corner $(CORNER) --out build/own/$(BENCH) > build/own.$(BENCH).log 2>&1
+	cd $(OWN) && SPICE_USERINIT_DIR=$(CURDIR)/$(OSDI) ngspice -b run.sp > run.log 2>&1
+	@grep -E '^[a-z_0-9]+ += ' $(OWN)/run.log | grep -v -E ' (failed|out of interval)' || true
+	@if [ "$(BENCH)" = chain ]; then $(PYTHON) -m pixel.measure chain $(OWN)/chain.txt $(OWN)/run.log; fi

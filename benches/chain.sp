@@ -29,7 +29,9 @@ risel  ISELS  ISEL 10k
 
 * ---- Photodiode ----------------------------------------------------------------
 * About 0.9 V of signal after 2 ms of integration
-cpd    PD     0 50f
+* The junction clamps PD once the light has drained it, as a real diode does
+cpd    PD     0 46f
+xpdj   0      PD dantenna w=2u l=2u
 iph    PD     0 {light}
 
 * ---- Frame ---------------------------------------------------------------------

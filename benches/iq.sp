@@ -27,7 +27,9 @@ risel  ISELS  ISEL 10k
 
 * ---- Photodiode ----------------------------------------------------------------
 * Dark, so no event comes and the driver idles
-cpd    PD     0 50f
+* The junction clamps PD once the light has drained it, as a real diode does
+cpd    PD     0 46f
+xpdj   0      PD dantenna w=2u l=2u
 
 * ---- Frame ---------------------------------------------------------------------
 * The previous frame's sample tracks during the pixel reset, so the hold node

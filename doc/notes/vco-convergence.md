@@ -38,10 +38,31 @@ and 1 at fast (sample 6). Both stop at about 0.36 ms, in the transfer that
 follows the window cycle. vco_step drives vco_core alone, so vco_core can also
 trigger the failure.
 
+## Cause
+
+The stop has the same cause as the sequencer's (see the note on the sequencer as kit transistors). The
+kit's PSP 103 model has no Newton voltage limiting, so an iteration across a fast edge can throw a node
+far outside the rails until the model returns NaN, and ngspice then retries every smaller step from that
+NaN vector. This also explains why the named node (VDARK, PB) moved with every change and why no
+simulator setting helped for long. With the kit's model, the 5 ms cut of vco_fs now stops at the
+operating point at tt (NaN on VDARK and every node after it) and at 2.40 ms at slow.
+
+## Fix
+
+With the kit model compiled with Newton limiting (described in the sequencer note) and the block's
+circuits unchanged, the 5 ms cut of vco_fs ran to the end at tt in 137 s of CPU and at slow in 165 s
+(27 and 33 s per simulated millisecond) under `method=gear reltol=1e-4`. The cut holds no event, so it
+shows only that the run completes. The sequencer showed that the default trtol lets a kit flip-flop
+toggle twice on one edge, so the VCO's own latches must also be run with trtol 0.1 before any figure
+is trusted. With trtol 0.1 the same cut ran to the end at tt in 341 s of CPU and at slow in 416 s (68 and
+83 s per simulated millisecond), which would put the 33 ms of vco_fs near 40 minutes.
+
 ## Status
 
-The cause is not found. abstol 1e-11 was needed for vco_ctl's operating point,
-and it is set in the block benches. vco_fs, vco_recover and vco_dark need the
-whole VCO, so none of them has a result. The next step is to bisect the merged
-netlist on the short failing case (vco_ctl with vco_cmp and an ideal OUT, which
-fails within 0.3 ms).
+abstol 1e-11 was needed for vco_ctl's operating point, and it is set in the block benches. Through
+sign-off, vco_fs, vco_recover and vco_dark still stall, because the limited model can't be selected from
+the sign-off configuration (see the sequencer note). `make own BENCH=vco_fs CORNER=tt` runs the whole
+33 ms of vco_fs with the limited model at the default trtol in 754 s of CPU, and it shows a fault of the
+VCO itself, kept in its own note. trtol 0.1 makes the kit model (without limiting) stall in more of the
+block benches (reset_pulse at every corner, 18 of 78 drv_balance runs), so the sign-off options keep
+the default trtol.
