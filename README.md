@@ -57,9 +57,9 @@ copy of the model with limiting, built from the kit's source (`models/psp103-lim
 VCO, but signoff loads the kit's own model first and can't use it. The chain, the full-scale frequency,
 the quiescent current and the VCO's recovery and dark start-up rows therefore have no sign-off figure,
 and each stands in `signoff/pending` with its reason. `make own BENCH=vco_fs CORNER=tt` runs the VCO on
-the limited model as a stand-in (CI prints it). It gives the first event after 100 steps as designed and
-a first period of 10.5 ms (95 Hz), but OUT then overshoots and the bench reads 186 Hz
-(`doc/notes/vco-event-overshoot.md`). Each VCO cell meets its own bench under sign-off.
+the limited model as a stand-in (CI prints it). Its two real events are 10.50 ms apart (95.2 Hz), but a 12 ns
+glitch on EVTH at a clock edge counts as a third and the bench reads 186 Hz
+(`doc/notes/vco-event-glitch.md`). Each VCO cell meets its own bench under sign-off.
 
 ## 2 Commands
 
