@@ -118,12 +118,15 @@ $(OSDI)/.spiceinit: $(OSDI)/psp103.osdi
 # signoff loads the kit's psp103.osdi ahead of any the project lists, so it
 # can't run the limited model. This assembles a bench through signoff sim,
 # whose own run may stall, and runs that deck again with the limited model.
+# Latches need trtol 0.1 to toggle once an edge (doc/notes/seq-kit-flops.md).
 # make own BENCH=vco_fs CORNER=tt
 OWN := build/own/$(BENCH)/spec/$(BENCH)/$(CORNER)
+OWN_OPTIONS ?= trtol=0.1
 
 .PHONY: own
 own: netlists $(OSDI)/.spiceinit
 	-$(SIGNOFF) sim signoff/pixel.toml $(BENCH) --corner $(CORNER) --out build/own/$(BENCH) > build/own.$(BENCH).log 2>&1
+	sed -i 's/^\.option seed=.*/& $(OWN_OPTIONS)/' $(OWN)/run.sp
 	cd $(OWN) && SPICE_USERINIT_DIR=$(CURDIR)/$(OSDI) ngspice -b run.sp > run.log 2>&1
 	@grep -E '^[a-z_0-9]+ += ' $(OWN)/run.log | grep -v -E ' (failed|out of interval)' || true
 	@if [ "$(BENCH)" = chain ]; then $(PYTHON) -m pixel.measure chain $(OWN)/chain.txt $(OWN)/run.log; fi

@@ -9,7 +9,7 @@ schematic. Results name the bench and corners that gave them.
 Id     Severity  Failing case                                                Fix                                             Test or run                             Result
 =====  ========  ==========================================================  ==============================================  ======================================  ==========================================================
 R1     fatal     Integrator stepped down, so OUT never reached VHI (0 Hz)    CS on VDARK in P1 and VIN in P2; CW to VSS      vco_step signed step and window         +9.95 mV and -1000.3 mV at tt, +9.83 and -1000.4 at fast;
-                                                                             in P1                                                                                   fs_100 open, first period 10.5 ms in the stand-in run
+                                                                             in P1                                                                                   fs_100 open, 95.2 Hz in the stand-in run at tt
 R2     fatal     Five-transistor buffer could not raise the follower gate    Folded-cascode OTA                              buf_dc at every corner                  0.27, 0.18 and 0.41 mV (tt, slow, fast) against 10 mV
 R3     serious   Thresholds outside the comparator input ranges              Switched-capacitor comparators, auto-zeroed     vco_cmp at every corner                 8.0, 4.0 and 12.0 mV (tt, slow, fast) against 20 mV
 R4     fatal     SKIP locked the VCO for a slightly negative signal          Reverse window on LO                            vco_recover at every corner             built in vco_ctl, bench not written; open
@@ -20,7 +20,7 @@ R7     serious   Reset in mid-pulse left charge on the electrode             Asy
                                                                              60 cycles after reset                                                                   against 0.15 nC
 R8     serious   Stacked cascode sink sagged at slow, 30 uA                  Low-voltage cascodes                            drv_balance cascode margin              176 mV least at slow with 30 uA, 169 mV over 12 mismatch
                                                                                                                                                                      samples; imbalance 0.031 % worst, 1.23 % under mismatch
-R9     serious   Chain and mismatch runs over the CPU budget                 Shorter chain, 2 ms slice timed first           chain CPU time in the README            open: no chain run has finished; the VCO alone costs 23 s
+R9     serious   Chain and mismatch runs over the CPU budget                 Shorter chain, 2 ms slice timed first           chain CPU time in the README            open: no chain run has finished; the VCO alone costs 61 s
                                                                                                                                                                      per simulated ms and the sequencer as kit transistors 111
                                                                                                                                                                      to 121 s, so the logic runs as XSPICE gates
 R10    minor     One 10 pF MIM above the largest legal MIM area              CINT as two devices                             KLayout DRC of the drawn core           CINT is two 3,329 um2 MIMs and CW 5,127 um2 in the
