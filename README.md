@@ -16,7 +16,7 @@ sampling capacitor), and a SystemVerilog sequencer makes each event a charge-bal
 ## 1 Results
 
 The table below is signoff's specification table from `signoff run signoff/pixel.toml`, run by
-`.ci/run` on a clean clone of commit 0fbe8a5 on 2026-12-22. Every figure comes from the schematic, with
+`.ci/run` on a clean clone of commit d0643de on 2026-12-22. Every figure comes from the schematic, with
 estimated wire loads. The rows that ask for the extracted VCO core are judged on its schematic until the
 core is drawn.
 
@@ -90,9 +90,9 @@ kit's model. Its parts were timed instead, at tt:
 Together these put the 28 ms chain near 19 minutes against its budget of 15 at the default trtol, and
 near 37 minutes at trtol 0.1, which the kit's latches need.
 
-The whole `.ci/run` on a clean clone of commit 0fbe8a5 took 12 min 16 s of wall time and 30 min of CPU
-on 8 cores. Its sign-off took 220 s for the specification rows and 90 s for the planted faults, and the
-VCO stand-in ran beside it.
+The whole `.ci/run` on a clean clone of commit d0643de took 37 min 22 s of wall time and 58 min of CPU
+on 8 cores, over the 30 minutes CI aims at. Its sign-off took about 6 minutes, and the VCO stand-in at
+trtol 0.1 ran beside it for the rest (2001 s of CPU).
 
 ## 4 Tools
 

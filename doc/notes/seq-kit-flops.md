@@ -1,7 +1,7 @@
 # Sequencer as kit transistors stalls the chain
 
 The synthesised sequencer (65 sg13g2_stdcell cells, 15 sg13g2_dfrbpq_1) was first run as the kit's
-transistor netlist, as the architecture asks. Every run of a 3 to 9 ms test deck stopped with "Timestep too
+transistor netlist, as designed. Every run of a 3 to 9 ms test deck stopped with "Timestep too
 small" (step 1.25e-18 s) at a clock edge, at tt and slow, with gear or trapezoidal integration, reltol 1e-3
 or 1e-4, KLU, rshunt, cshunt, gmin, trtol, chgtol and maxord changes, port buffers on every pin and 10 to
 50 fF wire loads on the inputs. One toggling sg13g2_dfrbpq_1 alone fails the same way under gear with

@@ -12,7 +12,7 @@ the same deck to 23 ms, with HI, LO, the window switches and the phases written 
 | HI | 21.40 | 78 ns |
 | LO | 3.0, 9.0, 19.6 | 2.6, 12.5 and 53 ns |
 
-The integrator did what the architecture asks. OUT climbed 9.3 to 9.5 mV a cycle, HI fired when OUT
+The integrator worked as designed. OUT climbed 9.3 to 9.5 mV a cycle, HI fired when OUT
 passed 2.30 V, the window took OUT from 2.303 V to 1.311 V, and the two real events were 10.50 ms apart.
 The nanosecond pulses on HI, LO and EVTH at clock edges made vco_fs count a third event.
 
