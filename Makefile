@@ -15,9 +15,10 @@ NETDIR    := build/netlist
 
 export PDK_ROOT PDK
 
-# Leaf cells
+# Leaf cells and logic
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
+LOGIC := seq vco_ctl
 
 .PHONY: all netlists test sim clean
 all: netlists
@@ -25,7 +26,7 @@ all: netlists
 # ---- Schematic netlists ------------------------------------------------------
 # xschem runs in parallel can exit 1 with no netlist unless each has its own
 # undo store, so every call keeps its undo in memory and HOME has a .xschem.
-netlists: $(NETLISTS) $(NETDIR)/seq.spice $(NETDIR)/seq_xspice.spice
+netlists: $(NETLISTS) $(NETDIR)/seq.spice $(LOGIC:%=$(NETDIR)/%_xspice.spice)
 
 $(NETDIR)/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(XHOME)/.xschem $(@D)
@@ -46,17 +47,30 @@ test:
 clean:
 	rm -rf build
 
-# ---- Sequencer ---------------------------------------------------------------
-SEQ_SOURCES := rtl/seq.sv rtl/seq_tb.sv
+# ---- Logic benches ------------------------------------------------------------
+# Each testbench prints its own counts; the sums are the sign-off figures, and
+# a bench that can't run or prints no count leaves no sum, so the row fails.
+LOGIC_BENCHES := $(LOGIC:%=build/rtl/%_tb.vvp)
 
-build/seq/seq_tb.vvp: $(SEQ_SOURCES)
+build/rtl/%_tb.vvp: rtl/%_tb.sv rtl/%.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $(SEQ_SOURCES)
+	iverilog -g2012 -Wall -o $@ $^
 
 .PHONY: seq_tb
-seq_tb: build/seq/seq_tb.vvp
-	vvp -n $<
+seq_tb: $(LOGIC_BENCHES)
+	@failures=0; unknown=0; \
+	for bench in $^; do \
+	  log=$$(vvp -n $$bench) || { echo "$$bench: vvp failed"; exit 1; }; \
+	  echo "$$log" | grep -v -E '^(failures|reset_unknown) = '; \
+	  count=$$(echo "$$log" | sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p'); \
+	  flagged=$$(echo "$$log" | sed -n 's/^reset_unknown = \([0-9][0-9]*\)$$/\1/p'); \
+	  if [ -z "$$count" ] || [ -z "$$flagged" ]; then echo "$$bench: no count printed"; exit 1; fi; \
+	  echo "$$bench: failures $$count, reset_unknown $$flagged"; \
+	  failures=$$((failures + count)); unknown=$$((unknown + flagged)); \
+	done; \
+	echo "failures = $$failures"; echo "reset_unknown = $$unknown"
 
+# ---- Sequencer as kit cells ----------------------------------------------------
 # Synthesis to the kit's cells at the typical Liberty corner, written as a
 # SPICE netlist so the sequencer runs as transistors in the chain
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
@@ -73,28 +87,26 @@ $(NETDIR)/seq.spice: build/seq/seq.json scripts/seq_spice.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/seq_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-# The same logic as generic gates for the chain, run as XSPICE registers and
-# gates behind kit port buffers. The kit flip-flops as transistors stall
-# ngspice at clock edges and cost about a minute a simulated millisecond.
-build/seq/seq_gates.json: rtl/seq.sv
-	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -p "read_slang $< --top seq; synth -top seq -flatten; \
-	  dfflegalize -cell \$$_DFF_PN0_ 01 -cell \$$_DFF_PN1_ 01; \
-	  abc -g AND,NAND,OR,NOR,XOR,XNOR; opt_clean -purge; write_json $@"
+# ---- Logic as XSPICE -------------------------------------------------------------
+# Every logic module as generic gates, run as XSPICE registers and gates
+# behind kit port buffers. The kit flip-flops as transistors stall ngspice at
+# clock edges and cost about a minute a simulated millisecond.
+FLOPS := $(foreach type,P N NN0 NN1 NP0 NP1 PN0 PN1 PP0 PP1,-cell \$$_DFF_$(type)_ 01) \
+         $(foreach type,NNN NNP NPN NPP PNN PNP PPN PPP,-cell \$$_DFFSR_$(type)_ 01)
 
-$(NETDIR)/seq_xspice.spice: build/seq/seq_gates.json scripts/seq_xspice.py
+build/gates/%.json: rtl/%.sv
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/seq_xspice.py $< $@
+	TMPDIR=/tmp yosys -q -p "read_slang $< --top $*; synth -top $* -flatten; \
+	  dfflegalize $(FLOPS); abc -g AND,NAND,OR,NOR,XOR,XNOR; opt_clean -purge; write_json $@"
+
+$(NETDIR)/%_xspice.spice: build/gates/%.json scripts/logic_xspice.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/logic_xspice.py $< $* $@
 
 # The kit-cell sequencer alone; results are kept in doc/notes/seq-kit-flops.md
 .PHONY: seq_gates
 seq_gates: $(NETDIR)/seq.spice
 	$(SIGNOFF) sim benches/seq_gates.toml seq_gates --corner $(CORNER)
-
-# The VCO schematics are written by a script; edit the script, then run this
-.PHONY: vco_cells
-vco_cells:
-	$(PYTHON) scripts/vco_cells.py cells
 
 # ---- Newton-limited MOS model ----------------------------------------------
 # The kit's PSP 103 has no $limit, so ngspice stalls on NaN at switching edges

@@ -5,8 +5,8 @@ powerup  electrode charge from a supply ramp with VDDD late
 
 * Copy r sees the VDD ramp with its latches free. Copies a and b start with
 * VDD already up and every latch set hard by .ic, each one way in a and the
-* other in b: a holds Cath high, b holds Anod and Zero high. Only the clamp
-* can hold the outputs low until VDDD arrives.
+* other in b: a holds Cath high, b holds Anod and Zero high. Only the clamps
+* can hold Cath and Anod low and Zero high until VDDD arrives.
 * Their electrodes start discharged, as the driver's off state leaves them.
 
 * ---- Supplies, VDD first and VDDD 200 us late ----
@@ -35,7 +35,7 @@ rirefr   irefr    0        100meg
 cirefr   irefr    0        1p
 xbiasr   vdd 0 irefr pbr nbr idrvr bias
 xpwrokr  vdd 0 vddd pbr vokr pwrok
-xzeror   vdd 0 vddd zl vokr zeror lvlup
+xzeror   vdd 0 vddd zl vokr zeror lvluph
 xcathr   vdd 0 vddd cl vokr cathr lvlup
 xanodr   vdd 0 vddd al vokr anodr lvlup
 xdrvr    vdd 0 idrvr elecr vmid cathr anodr zeror isel drv
@@ -49,7 +49,7 @@ rirefa   irefa    0        100meg
 cirefa   irefa    0        1p
 xbiasa   vddh 0 irefa pba nba idrva bias
 xpwrokh  vddh 0 vddd pba vokh pwrok
-xzeroa   vddh 0 vddd zl vokh zeroa lvlup
+xzeroa   vddh 0 vddd zl vokh zeroa lvluph
 xcatha   vddh 0 vddd cl vokh catha lvlup
 xanoda   vddh 0 vddd al vokh anoda lvlup
 xdrva    vddh 0 idrva eleca vmidh catha anoda zeroa iselh drv
@@ -64,7 +64,7 @@ iirefb   irefb    0        1u
 rirefb   irefb    0        100meg
 cirefb   irefb    0        1p
 xbiasb   vddh 0 irefb pbb nbb idrvb bias
-xzerob   vddh 0 vddd zl vokh zerob lvlup
+xzerob   vddh 0 vddd zl vokh zerob lvluph
 xcathb   vddh 0 vddd cl vokh cathb lvlup
 xanodb   vddh 0 vddd al vokh anodb lvlup
 xdrvb    vddh 0 idrvb elecb vmidh cathb anodb zerob iselh drv

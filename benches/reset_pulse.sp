@@ -32,7 +32,7 @@ xpwrok VDD 0 VDDD PB VOK pwrok
 xseq   VDDD 0 CLK RSTN EVT CATH ANOD ZERO BUSY seq_xspice
 xupc   VDD 0 VDDD CATH VOK CATHH lvlup
 xupa   VDD 0 VDDD ANOD VOK ANODH lvlup
-xupz   VDD 0 VDDD ZERO VOK ZEROH lvlup
+xupz   VDD 0 VDDD ZERO VOK ZEROH lvluph
 xdrv   VDD 0 IDRV ELEC VMID CATHH ANODH ZEROH ISEL drv
 
 * ---- Wire loads ------------------------------------------------------------------
@@ -48,7 +48,6 @@ relec  ELEC   ELECR 10k
 celec  ELECR  ELECM 100n
 velec  ELECM  VMID 0
 
-.option method=gear
 .tran 1u 13.3m 0 5u
 
 * ---- Charge left when Zero opens ------------------------------------------------

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lvlup.sch  VDDD to VDD level shifter, clamped low} 0 -400 0 0 0.5 0.5 {}
+T {lvlup.sch  VDDD to VDD level shifter, early, clamped low} 0 -400 0 0 0.5 0.5 {}
 C {iopin.sym} 0 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 -270 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 0 -240 0 1 {name=p3 lab=VDDD}
@@ -53,7 +53,8 @@ C {lab_pin.sym} 820 120 0 1 {name=l6d lab=VSS}
 T {as M5} 860 130 0 0 0.15 0.15 {}
 
 T {---- Output gated by VOK ----} 0 250 0 0 0.3 0.3 {}
-T {Y is NOR of QB and VOKB. M12 is the clamp, and M10 opens the pull-up so the clamp never fights the latch.} 0 285 0 0 0.2 0.2 {}
+T {Y is NOR of QB and VOKB. M12 is the clamp, and M9 opens the pull-up so the clamp never fights the latch.} 0 285 0 0 0.2 0.2 {}
+T {The weak pull-up charges C1 and the switch gates over about 100 ns, so a switch turns on late; M11 discharges them in about 10 ns.} 0 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 380 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 350 0 1 {name=l7a lab=VDD}
 C {lab_pin.sym} 20 380 0 0 {name=l7b lab=VOK}
@@ -66,27 +67,31 @@ C {lab_pin.sym} 20 500 0 0 {name=l8b lab=VOK}
 C {lab_pin.sym} 60 530 0 1 {name=l8c lab=VSS}
 C {lab_pin.sym} 60 500 0 1 {name=l8d lab=VSS}
 T {minimum inverter} 100 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 380 0 0 {name=M9 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 380 0 0 {name=M9 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 350 0 1 {name=l9a lab=VDD}
 C {lab_pin.sym} 420 380 0 0 {name=l9b lab=VOKB}
 C {lab_pin.sym} 460 410 0 1 {name=l9c lab=ypull}
 C {lab_pin.sym} 460 380 0 1 {name=l9d lab=VDD}
-T {two in series, twice the width} 500 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 500 0 0 {name=M10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long, with M10 about 0.7 uA at fast} 500 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 500 0 0 {name=M10 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 470 0 1 {name=l10a lab=ypull}
 C {lab_pin.sym} 420 500 0 0 {name=l10b lab=QB}
 C {lab_pin.sym} 460 530 0 1 {name=l10c lab=Y}
 C {lab_pin.sym} 460 500 0 1 {name=l10d lab=VDD}
 T {as M9} 500 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 500 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 500 0 0 {name=M11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l11a lab=Y}
 C {lab_pin.sym} 780 500 0 0 {name=l11b lab=QB}
 C {lab_pin.sym} 820 530 0 1 {name=l11c lab=VSS}
 C {lab_pin.sym} 820 500 0 1 {name=l11d lab=VSS}
-T {minimum pull-down} 860 510 0 0 0.15 0.15 {}
+T {wide, fast turn-off} 860 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 620 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 590 0 1 {name=l12a lab=Y}
 C {lab_pin.sym} 780 620 0 0 {name=l12b lab=VOKB}
 C {lab_pin.sym} 820 650 0 1 {name=l12c lab=VSS}
 C {lab_pin.sym} 820 620 0 1 {name=l12d lab=VSS}
 T {clamp, only holds a gate load} 860 630 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 1 {name=lc1a lab=Y}
+C {lab_pin.sym} 1200 530 0 1 {name=lc1b lab=VSS}
+T {37 fF, sets the turn-on ramp whatever the load} 1240 510 0 0 0.15 0.15 {}

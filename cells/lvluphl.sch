@@ -1,0 +1,104 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lvluphl.sch  VDDD to VDD level shifter, late, clamped high} 0 -400 0 0 0.5 0.5 {}
+C {iopin.sym} 0 -300 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 -270 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 0 -240 0 1 {name=p3 lab=VDDD}
+C {ipin.sym} 0 -210 0 0 {name=p4 lab=A}
+C {ipin.sym} 0 -180 0 0 {name=p5 lab=VOK}
+C {opin.sym} 0 -150 0 0 {name=p6 lab=Y}
+
+T {---- Input complement on VDDD ----} 0 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 0 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 -30 0 1 {name=l1a lab=VDDD}
+C {lab_pin.sym} 20 0 0 0 {name=l1b lab=A}
+C {lab_pin.sym} 60 30 0 1 {name=l1c lab=AB}
+C {lab_pin.sym} 60 0 0 1 {name=l1d lab=VDDD}
+T {twice the NMOS, hv PMOS is weak at 1.08 V} 100 10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 120 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 90 0 1 {name=l2a lab=AB}
+C {lab_pin.sym} 20 120 0 0 {name=l2b lab=A}
+C {lab_pin.sym} 60 150 0 1 {name=l2c lab=VSS}
+C {lab_pin.sym} 60 120 0 1 {name=l2d lab=VSS}
+T {minimum inverter} 100 130 0 0 0.15 0.15 {}
+
+T {---- Latch ----} 400 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 0 0 0 {name=M3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -30 0 1 {name=l3a lab=VDD}
+C {lab_pin.sym} 420 0 0 0 {name=l3b lab=Q}
+C {lab_pin.sym} 460 30 0 1 {name=l3c lab=QB}
+C {lab_pin.sym} 460 0 0 1 {name=l3d lab=VDD}
+T {weak, so 1.08 V on M5 wins at 3.6 V} 500 10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l4a lab=VDD}
+C {lab_pin.sym} 780 0 0 0 {name=l4b lab=QB}
+C {lab_pin.sym} 820 30 0 1 {name=l4c lab=Q}
+C {lab_pin.sym} 820 0 0 1 {name=l4d lab=VDD}
+T {as M3} 860 10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 120 0 0 {name=M5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 90 0 1 {name=l5a lab=QB}
+C {lab_pin.sym} 420 120 0 0 {name=l5b lab=A}
+C {lab_pin.sym} 460 150 0 1 {name=l5c lab=VSS}
+C {lab_pin.sym} 460 120 0 1 {name=l5d lab=VSS}
+T {wide, flips against M3 at VGS 1.08 V} 500 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 120 0 0 {name=M6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 90 0 1 {name=l6a lab=Q}
+C {lab_pin.sym} 780 120 0 0 {name=l6b lab=AB}
+C {lab_pin.sym} 820 150 0 1 {name=l6c lab=VSS}
+C {lab_pin.sym} 820 120 0 1 {name=l6d lab=VSS}
+T {as M5} 860 130 0 0 0.15 0.15 {}
+
+T {---- Output gated by VOK ----} 0 250 0 0 0.3 0.3 {}
+T {Y is NAND of X and VOK, so M7 clamps it high while VOK is low and M10 cuts the pull-down.} 0 285 0 0 0.2 0.2 {}
+T {The weak pull-up charges C1 and the switch gates over about 100 ns, so a switch turns on late; M9 and M10 discharge them in about 15 ns.} 0 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 380 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 350 0 1 {name=l7a lab=VDD}
+C {lab_pin.sym} 20 380 0 0 {name=l7b lab=VOK}
+C {lab_pin.sym} 60 410 0 1 {name=l7c lab=Y}
+C {lab_pin.sym} 60 380 0 1 {name=l7d lab=VDD}
+T {clamp, only holds a gate load} 100 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 380 0 0 {name=M8 l=80u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 350 0 1 {name=l8a lab=VDD}
+C {lab_pin.sym} 420 380 0 0 {name=l8b lab=X}
+C {lab_pin.sym} 460 410 0 1 {name=l8c lab=Y}
+C {lab_pin.sym} 460 380 0 1 {name=l8d lab=VDD}
+T {long, about 0.7 uA at fast} 500 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 380 0 0 {name=M9 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 350 0 1 {name=l9a lab=Y}
+C {lab_pin.sym} 780 380 0 0 {name=l9b lab=X}
+C {lab_pin.sym} 820 410 0 1 {name=l9c lab=ymid}
+C {lab_pin.sym} 820 380 0 1 {name=l9d lab=VSS}
+T {two in series, wide for a fast turn-off} 860 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 500 0 0 {name=M10 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l10a lab=ymid}
+C {lab_pin.sym} 780 500 0 0 {name=l10b lab=VOK}
+C {lab_pin.sym} 820 530 0 1 {name=l10c lab=VSS}
+C {lab_pin.sym} 820 500 0 1 {name=l10d lab=VSS}
+T {as M9} 860 510 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 1 {name=lc1a lab=Y}
+C {lab_pin.sym} 1200 530 0 1 {name=lc1b lab=VSS}
+T {37 fF, sets the turn-on ramp whatever the load} 1240 510 0 0 0.15 0.15 {}
+
+T {---- Turn-off delay ----} 0 750 0 0 0.3 0.3 {}
+T {X follows QB, but rises through a weak PMOS into C2, so Y falls about 30 ns after an early shifter's output.} 0 785 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 880 0 0 {name=M11 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 850 0 1 {name=l11a lab=VDD}
+C {lab_pin.sym} 20 880 0 0 {name=l11b lab=Q}
+C {lab_pin.sym} 60 910 0 1 {name=l11c lab=X}
+C {lab_pin.sym} 60 880 0 1 {name=l11d lab=VDD}
+T {long, sets the late turn-off} 100 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 1000 0 0 {name=M12 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 970 0 1 {name=l12a lab=X}
+C {lab_pin.sym} 20 1000 0 0 {name=l12b lab=Q}
+C {lab_pin.sym} 60 1030 0 1 {name=l12c lab=VSS}
+C {lab_pin.sym} 60 1000 0 1 {name=l12d lab=VSS}
+T {quick, adds little to the turn-on} 100 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 440 1000 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 440 970 0 1 {name=lc2a lab=X}
+C {lab_pin.sym} 440 1030 0 1 {name=lc2b lab=VSS}
+T {37 fF} 480 1010 0 0 0.15 0.15 {}
