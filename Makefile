@@ -142,3 +142,14 @@ own: netlists $(OSDI)/.spiceinit
 	cd $(OWN) && SPICE_USERINIT_DIR=$(CURDIR)/$(OSDI) ngspice -b run.sp > run.log 2>&1
 	@grep -E '^[a-z_0-9]+ += ' $(OWN)/run.log | grep -v -E ' (failed|out of interval)' || true
 	@if [ "$(BENCH)" = chain ]; then $(PYTHON) -m pixel.measure chain $(OWN)/chain.txt $(OWN)/run.log; fi
+
+# ---- Corner crossings --------------------------------------------------------
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, outside CI. Results are kept in doc/crossings.md.
+CROSSING_BENCHES ?= buf_dc buf_pm sh_droop pix_fs drv_balance lvl_check
+CROSSING_CORNERS ?= ss_cold,ff_hot_low,ss_bcs,ff_wcs
+
+.PHONY: crossings
+crossings: netlists
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j 2 --out build/crossings

@@ -24,6 +24,9 @@ vsmp  SMPS 0 0
 rsmp  SMPS SMP 1k
 cvco  VIN  0 100f
 
+* The error is a few tenths of a mV, under the default relative tolerance of
+* 1e-3 on HOLD, so the tolerance is tightened tenfold.
+.option reltol=1e-4
 .dc vhold 0.3 1.3 0.01
 .meas dc err_max max par('abs(v(VIN)-v(HOLD))')
 .meas dc err_mv param='err_max*1000'

@@ -35,6 +35,10 @@ celec    e2       vmid     100n
 vmids    vmids    0        {vdd/2}
 rmid     vmids    vmid     100
 
+* The imbalance is read to hundredths of a percent of the phase charge. Under
+* the default relative tolerance of 1e-3 the anodic turn-on at tt came about
+* 1 us late in the solution (0.36 % against 0.006 %), so it is tightened tenfold.
+.option reltol=1e-4
 .tran 1u 1200u
 .control
 save i(velec) v(cath) v(anod) v(zero) v(elec) v(vdd) v(isel)

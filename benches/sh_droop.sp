@@ -36,6 +36,9 @@ xbufd VDD VSS HOLDD VIND PB NB buf
 cvcod VIND 0 100f
 
 * ---- Droop from 29 us after the switch opens to 100 ms later ----------------
+* The droop is a fraction of a mV, well under the default relative tolerance
+* of 1e-3 on a 1.3 V node, so the tolerance is tightened tenfold.
+.option reltol=1e-4
 .tran 10u 100.05m 0 1m
 .meas tran mid_start  find v(HOLDM) at=50u
 .meas tran mid_end    find v(HOLDM) at=100.05m

@@ -135,7 +135,7 @@ C {lab_pin.sym} 1220 560 0 1 {name=l17d lab=VDD}
 T {as M15} 1260 570 0 0 0.15 0.15 {}
 
 T {---- Enable logic ----} 0 700 0 0 0.3 0.3 {}
-T {Minimum-length gates, edges of a few ns on the cascode gates} 0 740 0 0 0.2 0.2 {}
+T {The shifters turn CATH and ANOD on over hundreds of ns, so M40 and M45 take the sharp second inverter outputs (CATHD, ANODD) in place of the pins, and a bias switch and its clamp overlap for one inverter delay at most. ISEL only sets static switches.} 0 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 820 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 790 0 1 {name=l20a lab=VDD}
 C {lab_pin.sym} 20 820 0 0 {name=l20b lab=CATH}
@@ -166,72 +166,43 @@ C {lab_pin.sym} 460 890 0 1 {name=l25a lab=ZEROB}
 C {lab_pin.sym} 420 920 0 0 {name=l25b lab=ZERO}
 C {lab_pin.sym} 460 950 0 1 {name=l25c lab=VSS}
 C {lab_pin.sym} 460 920 0 1 {name=l25d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 820 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 790 0 1 {name=l26a lab=VDD}
-C {lab_pin.sym} 620 820 0 0 {name=l26b lab=CATH}
-C {lab_pin.sym} 660 850 0 1 {name=l26c lab=CATH2B}
-C {lab_pin.sym} 660 820 0 1 {name=l26d lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 820 0 0 {name=M27 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 790 0 1 {name=l27a lab=VDD}
-C {lab_pin.sym} 740 820 0 0 {name=l27b lab=ISEL}
-C {lab_pin.sym} 780 850 0 1 {name=l27c lab=CATH2B}
-C {lab_pin.sym} 780 820 0 1 {name=l27d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 920 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 890 0 1 {name=l28a lab=CATH2B}
-C {lab_pin.sym} 620 920 0 0 {name=l28b lab=CATH}
-C {lab_pin.sym} 660 950 0 1 {name=l28c lab=nandc}
-C {lab_pin.sym} 660 920 0 1 {name=l28d lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1020 0 0 {name=M29 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 990 0 1 {name=l29a lab=nandc}
-C {lab_pin.sym} 620 1020 0 0 {name=l29b lab=ISEL}
-C {lab_pin.sym} 660 1050 0 1 {name=l29c lab=VSS}
-C {lab_pin.sym} 660 1020 0 1 {name=l29d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 820 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 790 0 1 {name=l30a lab=VDD}
-C {lab_pin.sym} 880 820 0 0 {name=l30b lab=CATH2B}
-C {lab_pin.sym} 920 850 0 1 {name=l30c lab=CATH2}
-C {lab_pin.sym} 920 820 0 1 {name=l30d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 920 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 890 0 1 {name=l31a lab=CATH2}
-C {lab_pin.sym} 880 920 0 0 {name=l31b lab=CATH2B}
-C {lab_pin.sym} 920 950 0 1 {name=l31c lab=VSS}
-C {lab_pin.sym} 920 920 0 1 {name=l31d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 820 0 0 {name=M32 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 790 0 1 {name=l32a lab=VDD}
-C {lab_pin.sym} 1080 820 0 0 {name=l32b lab=ANOD}
-C {lab_pin.sym} 1120 850 0 1 {name=l32c lab=ANOD2B}
-C {lab_pin.sym} 1120 820 0 1 {name=l32d lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 820 0 0 {name=M33 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1240 790 0 1 {name=l33a lab=VDD}
-C {lab_pin.sym} 1200 820 0 0 {name=l33b lab=ISEL}
-C {lab_pin.sym} 1240 850 0 1 {name=l33c lab=ANOD2B}
-C {lab_pin.sym} 1240 820 0 1 {name=l33d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 920 0 0 {name=M34 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 890 0 1 {name=l34a lab=ANOD2B}
-C {lab_pin.sym} 1080 920 0 0 {name=l34b lab=ANOD}
-C {lab_pin.sym} 1120 950 0 1 {name=l34c lab=nanda}
-C {lab_pin.sym} 1120 920 0 1 {name=l34d lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1020 0 0 {name=M35 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 990 0 1 {name=l35a lab=nanda}
-C {lab_pin.sym} 1080 1020 0 0 {name=l35b lab=ISEL}
-C {lab_pin.sym} 1120 1050 0 1 {name=l35c lab=VSS}
-C {lab_pin.sym} 1120 1020 0 1 {name=l35d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 820 0 0 {name=M36 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 790 0 1 {name=l36a lab=VDD}
-C {lab_pin.sym} 1340 820 0 0 {name=l36b lab=ANOD2B}
-C {lab_pin.sym} 1380 850 0 1 {name=l36c lab=ANOD2}
-C {lab_pin.sym} 1380 820 0 1 {name=l36d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 920 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 890 0 1 {name=l37a lab=ANOD2}
-C {lab_pin.sym} 1340 920 0 0 {name=l37b lab=ANOD2B}
-C {lab_pin.sym} 1380 950 0 1 {name=l37c lab=VSS}
-C {lab_pin.sym} 1380 920 0 1 {name=l37d lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 820 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 790 0 1 {name=l28a lab=VDD}
+C {lab_pin.sym} 620 820 0 0 {name=l28b lab=CATHB}
+C {lab_pin.sym} 660 850 0 1 {name=l28c lab=CATHD}
+C {lab_pin.sym} 660 820 0 1 {name=l28d lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 920 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 890 0 1 {name=l29a lab=CATHD}
+C {lab_pin.sym} 620 920 0 0 {name=l29b lab=CATHB}
+C {lab_pin.sym} 660 950 0 1 {name=l29c lab=VSS}
+C {lab_pin.sym} 660 920 0 1 {name=l29d lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 820 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 790 0 1 {name=l30a lab=VDD}
+C {lab_pin.sym} 820 820 0 0 {name=l30b lab=ANODB}
+C {lab_pin.sym} 860 850 0 1 {name=l30c lab=ANODD}
+C {lab_pin.sym} 860 820 0 1 {name=l30d lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 920 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 890 0 1 {name=l31a lab=ANODD}
+C {lab_pin.sym} 820 920 0 0 {name=l31b lab=ANODB}
+C {lab_pin.sym} 860 950 0 1 {name=l31c lab=VSS}
+C {lab_pin.sym} 860 920 0 1 {name=l31d lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 820 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 790 0 1 {name=l26a lab=VDD}
+C {lab_pin.sym} 1340 820 0 0 {name=l26b lab=ISEL}
+C {lab_pin.sym} 1380 850 0 1 {name=l26c lab=ISELB}
+C {lab_pin.sym} 1380 820 0 1 {name=l26d lab=VDD}
+T {static, ISEL is a strap} 1420 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 920 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 890 0 1 {name=l27a lab=ISELB}
+C {lab_pin.sym} 1340 920 0 0 {name=l27b lab=ISEL}
+C {lab_pin.sym} 1380 950 0 1 {name=l27c lab=VSS}
+C {lab_pin.sym} 1380 920 0 1 {name=l27d lab=VSS}
 
 T {---- Cascode gate switches ----} 0 1150 0 0 0.3 0.3 {}
-T {Each cascode gate is passed to its bias line or clamped to the rail, so the mirrors stay biased between phases.} 0 1190 0 0 0.2 0.2 {}
+T {Each cascode gate is passed to its bias line or clamped to the rail, so the mirrors stay biased between phases. The ISEL units follow the base units through static switches.} 0 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 1300 0 0 {name=M40 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 1270 0 1 {name=l40a lab=VCN}
-C {lab_pin.sym} 20 1300 0 0 {name=l40b lab=CATH}
+C {lab_pin.sym} 20 1300 0 0 {name=l40b lab=CATHD}
 C {lab_pin.sym} 60 1330 0 1 {name=l40c lab=GC1}
 C {lab_pin.sym} 60 1300 0 1 {name=l40d lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 1420 0 0 {name=M41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -240,13 +211,13 @@ C {lab_pin.sym} 20 1420 0 0 {name=l41b lab=CATHB}
 C {lab_pin.sym} 60 1450 0 1 {name=l41c lab=VSS}
 C {lab_pin.sym} 60 1420 0 1 {name=l41d lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 1300 0 0 {name=M42 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1270 0 1 {name=l42a lab=VCN}
-C {lab_pin.sym} 220 1300 0 0 {name=l42b lab=CATH2}
+C {lab_pin.sym} 260 1270 0 1 {name=l42a lab=GC1}
+C {lab_pin.sym} 220 1300 0 0 {name=l42b lab=ISEL}
 C {lab_pin.sym} 260 1330 0 1 {name=l42c lab=GC2}
 C {lab_pin.sym} 260 1300 0 1 {name=l42d lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 1420 0 0 {name=M43 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1390 0 1 {name=l43a lab=GC2}
-C {lab_pin.sym} 220 1420 0 0 {name=l43b lab=CATH2B}
+C {lab_pin.sym} 220 1420 0 0 {name=l43b lab=ISELB}
 C {lab_pin.sym} 260 1450 0 1 {name=l43c lab=VSS}
 C {lab_pin.sym} 260 1420 0 1 {name=l43d lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 1300 0 0 {name=M44 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -256,17 +227,17 @@ C {lab_pin.sym} 460 1330 0 1 {name=l44c lab=GP1}
 C {lab_pin.sym} 460 1300 0 1 {name=l44d lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 1420 0 0 {name=M45 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 1390 0 1 {name=l45a lab=VDD}
-C {lab_pin.sym} 420 1420 0 0 {name=l45b lab=ANOD}
+C {lab_pin.sym} 420 1420 0 0 {name=l45b lab=ANODD}
 C {lab_pin.sym} 460 1450 0 1 {name=l45c lab=GP1}
 C {lab_pin.sym} 460 1420 0 1 {name=l45d lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1300 0 0 {name=M46 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 1 {name=l46a lab=VCP}
-C {lab_pin.sym} 620 1300 0 0 {name=l46b lab=ANOD2B}
+C {lab_pin.sym} 660 1270 0 1 {name=l46a lab=GP1}
+C {lab_pin.sym} 620 1300 0 0 {name=l46b lab=ISELB}
 C {lab_pin.sym} 660 1330 0 1 {name=l46c lab=GP2}
 C {lab_pin.sym} 660 1300 0 1 {name=l46d lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1420 0 0 {name=M47 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1390 0 1 {name=l47a lab=VDD}
-C {lab_pin.sym} 620 1420 0 0 {name=l47b lab=ANOD2}
+C {lab_pin.sym} 620 1420 0 0 {name=l47b lab=ISEL}
 C {lab_pin.sym} 660 1450 0 1 {name=l47c lab=GP2}
 C {lab_pin.sym} 660 1420 0 1 {name=l47d lab=VDD}
 

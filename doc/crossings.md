@@ -1,0 +1,57 @@
+# Corner crossings
+
+## 1 Corners
+
+The three sign-off corners move process, supply, temperature and passives together. The crossings run each
+block's shortest bench once more at the combinations that the specification's ranges allow and those three
+corners leave out: slow and cold with typical passives, fast and hot at the lowest supply, and each process
+with the opposite passives. They run outside CI with `make crossings`, which calls `signoff sim` on
+`crossings/crossings.toml`. That configuration includes the group configurations for the cells and benches
+and defines the four corners below, so it carries none of the sign-off corners.
+
+The crossing corners are listed in the following table.
+
+| Corner     | Process | VDD (V) | Temperature (C) | Resistors, capacitors | VDDD (V) |
+|------------|---------|---------|-----------------|-----------------------|----------|
+| ss_cold    | ss      | 3.0     | 0               | typical               | 1.08     |
+| ff_hot_low | ff      | 3.0     | 70              | bcs                   | 1.32     |
+| ss_bcs     | ss      | 3.0     | 0               | bcs                   | 1.08     |
+| ff_wcs     | ff      | 3.6     | 70              | wcs                   | 1.32     |
+
+VDDD is 1.32 V at ff_hot_low. Fast and hot at low VDD is the case of the fastest shifter edges and the most
+leakage, and both grow with VDDD. The weakest shifter pull-down, at the lowest VDDD, is taken at the two slow
+crossings.
+
+## 2 Rows
+
+Each bench is judged by the specification's row for it, restated in `crossings/crossings.toml` with the same
+limit. The droop row is defined at 70 C, so the hold droop is simulated at 70 C at every crossing, also at
+ss_cold and ss_bcs. `pix_fs` and `lvl_check` have no row. Their figures are listed for reference.
+
+## 3 Results
+
+The figures below come from `make crossings`, run on 2026-12-23, which executed
+
+    signoff sim crossings/crossings.toml buf_dc buf_pm sh_droop pix_fs drv_balance lvl_check \
+      --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2 --out build/crossings
+
+Every figure is from the schematic with estimated wire loads. Every operating point converged without the
+transient fallback.
+
+| Block       | Bench       | Figure (unit)                       | Limit       | ss_cold | ff_hot_low | ss_bcs  | ff_wcs  | Status |
+|-------------|-------------|-------------------------------------|-------------|---------|------------|---------|---------|--------|
+| bias, buf   | buf_dc      | buffer error err_mv (mV)            | at most 10  | 0.180   | 0.308      | 0.180   | 0.410   | met    |
+| buf         | buf_pm      | phase margin pm_deg (deg)           | at least 55 | 79.47   | 78.95      | 78.37   | 80.40   | met    |
+| sh          | sh_droop    | droop_mv at 70 C (mV)               | at most 10  | 0.103   | 0.053      | 0.027   | 0.036   | met    |
+| drv         | drv_balance | imbalance_pct, isel = 0 (%)         | at most 3   | 0.0012  | 0.0084     | 0.0015  | 0.077   | met    |
+| drv         | drv_balance | imbalance_pct, isel = 1 (%)         | at most 3   | 0.020   | 0.0081     | 0.019   | 0.098   | met    |
+| pix, rstref | pix_fs      | full-scale signal signal_v (V)      | no row      | 0.981   | 0.979      | 0.981   | 0.975   |        |
+| pix, rstref | pix_fs      | dark reading dark_mv (mV)           | no row      | -0.21   | -2.51      | -0.13   | -4.94   |        |
+| lvlup       | lvl_check   | lvlup_rise_ns (ns)                  | no row      | 323.6   | 326.6      | 313.7   | 347.4   |        |
+| lvlup       | lvl_check   | lvlup_fall_ns (ns)                  | no row      | 17.4    | 13.7       | 17.4    | 13.5    |        |
+| lvldn       | lvl_check   | lvldn_rise_ns, lvldn_fall_ns (ns)   | no row      | 2.9, 3.3 | 1.2, 1.4  | 2.9, 3.3 | 0.30, 0.97 |     |
+
+No block stopped working and no row was missed at a crossing. Note that `lvl_check` printed
+lvlup_high = 3.6 V at the 3.0 V crossings, so that bench sets its own supply and its figures say nothing of
+3.0 V. The VCO's benches are not in this run. They are added to `CROSSING_BENCHES` in the Makefile, with
+`signoff/vco.toml` in the configuration's includes.
