@@ -4,6 +4,10 @@ lvl_check  level shifter delays at the supply extremes
 * ----------------------------------------------------------------------------
 
 * ---- Up shifter, VDDD 1.08 V against VDD 3.6 V ----
+* The up shifter's supplies stay at these values at every corner, because the
+* latch flips hardest with the lowest VDDD against the highest VDD. Only the
+* process and temperature follow the corner, so lvlup_high reads 3.6 V even
+* where the corner's VDD is 3.0 V.
 vhigh    vhigh    0        3.6
 vlow     vlow     0        1.08
 vokup    okup     0        3.6
