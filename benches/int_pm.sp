@@ -1,9 +1,7 @@
-int_pm: integrator OTA phase margin in the transfer phase
+int_pm: integrator OTA phase margin in a transfer and in a window cycle
 * ----------------------------------------------------------------------------
 * int_pm.sp  Integrator loop gain opened at the OTA's inverting gate
 * ----------------------------------------------------------------------------
-
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 
 * ---- Supplies and bias -------------------------------------------------------
 vdd VDD 0 {vdd}
@@ -14,38 +12,51 @@ xpb PB PB VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
 inb VDD NB 0.5u
 xnb NB NB 0 0 sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 
-* ---- Transfer phase held static ------------------------------------------------
-* P2 and P2E closed in both ranges, the window plate on VDARK, CLR open. The
-* comparators load OUT with their input capacitors.
+* ---- Phases held static --------------------------------------------------------
+* P2 with both sampling capacitors on, CLR open. The transfer copy keeps CW
+* on VDARK (feedback factor about 0.98); the window copy has CW's inner plate
+* on the summing node and its outer plate on VDARK (about 0.56).
+vhi ON 0 {vdd}
+vlo OFF 0 0
 vin in0 0 0.8
 rin in0 VIN 50k
-vp1  P1  0 0
-vp1e P1E 0 0
-vp2  P2  0 {vdd}
-vp2e P2E 0 {vdd}
-vb2  B2  0 {vdd}
-vb2e B2E 0 {vdd}
-vrb  RNGB 0 0
-vwl  WL  0 0
-vwh  WH  0 {vdd}
-vclr CLR 0 0
-cload OUT 0 0.4p
 
-* ---- Loop opened at a gate -------------------------------------------------------
+* ---- Loops opened at a gate ------------------------------------------------------
 * The summing node drives the OTA's inverting input through the probe. The gate
 * draws no current, so the voltage ratio is the loop gain.
-vprobe INM SUM dc 0 ac 1
-xcore VDD 0 VIN VDARK OUT SUM INM P1 P2 P1E P2E B2 B2E RNGB WL WH CLR PB NB vco_core
+vpt INMT SUMT dc 0 ac 1
+xcoret VDD 0 VIN VDARK OUTT SUMT INMT OFF ON OFF ON OFF ON OFF ON
++      ON OFF ON OFF OFF PB NB vco_core
+cloadt OUTT 0 0.4p
+* An integrator has no DC level of its own. 1 GOhm across CINT sets the
+* operating point without a transient start; its pole is at 16 Hz.
+rdct OUTT SUMT 1g
+
+vpw INMW SUMW dc 0 ac 1
+xcorew VDD 0 VIN VDARK OUTW SUMW INMW OFF ON OFF ON OFF ON OFF ON
++      OFF ON ON OFF OFF PB NB vco_core
+cloadw OUTW 0 0.4p
+rdcw OUTW SUMW 1g
 
 .control
 ac dec 20 10 100meg
-let tloop = -v(sum)/v(inm)
-let gdb = db(tloop)
-let ph = 180/pi*cph(tloop)
-meas ac ugf_hz when gdb=0
-meas ac ph_ugf find ph when gdb=0
-meas ac gain_db find gdb at=10
-let pm_deg = 180 + ph_ugf
-print pm_deg ugf_hz gain_db
+let tt = -v(sumt)/v(inmt)
+let tw = -v(sumw)/v(inmw)
+let gt = db(tt)
+let gw = db(tw)
+let pt = 180/pi*cph(tt)
+let pw = 180/pi*cph(tw)
+meas ac ugf_transfer_hz when gt=0
+meas ac ph_t find pt when gt=0
+meas ac gain_db find gt at=10
+meas ac ugf_window_hz when gw=0
+meas ac ph_w find pw when gw=0
+let pm_transfer_deg = 180 + ph_t
+let pm_window_deg = 180 + ph_w
+let pm_deg = pm_transfer_deg
+if pm_window_deg < pm_deg
+  let pm_deg = pm_window_deg
+end
+print pm_deg pm_transfer_deg pm_window_deg gain_db
 .endc
 .end

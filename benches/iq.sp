@@ -3,14 +3,17 @@
 * iq.sp  dark channel, supply current after the first sample
 * ----------------------------------------------------------------------------
 .include $ROOT/build/netlist/seq_xspice.spice
+.include $ROOT/build/netlist/vco_ctl_xspice.spice
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/pixel_channel.spice
 
 * ---- Supplies and references -------------------------------------------------
-* Everything ramps up from zero in 5 us, so the operating point is trivial and
-* every latch settles through its own power-up path.
+* VDD and the references ramp up in 5 us with every reset held, and VDDD
+* follows at 10 us, so every up shifter comes up clamped until VOK rises.
+* With VDD up at t = 0 the operating point converged, but the run then
+* stopped on NaN as VOK rose with VDDD's ramp.
 vdd    VDD    0 pwl(0 0 5u {vdd})
-vddd   VDDD   0 pwl(0 0 5u {vddd})
+vddd   VDDD   0 pwl(0 0 10u 0 11u {vddd})
 vdark  VDARKS 0 pwl(0 0 5u 1.3)
 rdark  VDARKS VDARK 1k
 iref   IREF   0 pwl(0 0 5u 1u)
@@ -27,15 +30,16 @@ risel  ISELS  ISEL 10k
 
 * ---- Photodiode ----------------------------------------------------------------
 * Dark, so no event comes and the driver idles
-* The junction clamps PD once the light has drained it, as a real diode does
+* No junction model beside CPD: the kit's dantenna of 4 um2 drew over
+* 100 pA at 1 to 2.3 V of reverse bias, four times the light. The next
+* frame's reset holds PD from 2.09 ms on, so it never leaves the rails.
 cpd    PD     0 46f
-xpdj   0      PD dantenna w=2u l=2u
 
 * ---- Frame ---------------------------------------------------------------------
 * The previous frame's sample tracks during the pixel reset, so the hold node
 * starts with an operating point. RSTN rises after that sample, and the VCO
 * stays cleared until the end of the next one.
-vrstb  RSTBS  0 pwl(0 0 20u 0 21u {vdd})
+vrstb  RSTBS  0 pwl(0 0 20u 0 21u {vdd} 2090u {vdd} 2091u 0)
 rrstb  RSTBS  RSTB 1k
 vsmp   SMPS   0 pwl(0 0 5u {vdd} 10u {vdd} 11u 0 2020u 0 2021u {vdd} 2040u {vdd} 2041u 0)
 rsmp   SMPS   SMP 1k
@@ -51,8 +55,11 @@ relec  ELEC   ELECR 10k
 celec  ELECR  ELECM 100n
 velec  ELECM  VMID 0
 
-.option method=gear
-.tran 1u 3.5m 0 5u
+* The rate rests on a 10 mV step a cycle, and the solver's charge error grows
+* with reltol: at 1e-4 the whole VCO stopped on NaN at 24.4 ms. ngspice cuts
+* trtol to 1 beside XSPICE devices; xtrtol restores the default 7.
+.option reltol=1e-5 xtrtol=7
+.tran 1u 3.5m 0 1u
 
 * ---- Average over whole clock cycles after the sample ---------------------------
 * The sequencer's gates are logic here, so only its port buffers draw from VDDD.

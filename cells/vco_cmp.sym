@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 250 {}
+B 4 -100 -10 100 170 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=VDD dir=inout}
 T {VDD} 95 4 0 1 0.15 0.15 {}
@@ -24,37 +24,22 @@ L 4 -120 50 -100 50 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=P1 dir=in}
 T {P1} -95 44 0 0 0.15 0.15 {}
 L 4 -120 70 -100 70 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=P1B dir=in}
-T {P1B} -95 64 0 0 0.15 0.15 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=P1E dir=in}
+T {P1E} -95 64 0 0 0.15 0.15 {}
 L 4 -120 90 -100 90 {}
 B 5 -122.5 87.5 -117.5 92.5 {name=P2 dir=in}
 T {P2} -95 84 0 0 0.15 0.15 {}
 L 4 -120 110 -100 110 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=P2B dir=in}
-T {P2B} -95 104 0 0 0.15 0.15 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=PB dir=in}
+T {PB} -95 104 0 0 0.15 0.15 {}
 L 4 -120 130 -100 130 {}
-B 5 -122.5 127.5 -117.5 132.5 {name=P2E dir=in}
-T {P2E} -95 124 0 0 0.15 0.15 {}
-L 4 -120 150 -100 150 {}
-B 5 -122.5 147.5 -117.5 152.5 {name=P2EB dir=in}
-T {P2EB} -95 144 0 0 0.15 0.15 {}
-L 4 -120 170 -100 170 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=CMPCLK dir=in}
-T {CMPCLK} -95 164 0 0 0.15 0.15 {}
-L 4 -120 190 -100 190 {}
-B 5 -122.5 187.5 -117.5 192.5 {name=CMPCLKB dir=in}
-T {CMPCLKB} -95 184 0 0 0.15 0.15 {}
-L 4 -120 210 -100 210 {}
-B 5 -122.5 207.5 -117.5 212.5 {name=PB dir=in}
-T {PB} -95 204 0 0 0.15 0.15 {}
-L 4 -120 230 -100 230 {}
-B 5 -122.5 227.5 -117.5 232.5 {name=NB dir=in}
-T {NB} -95 224 0 0 0.15 0.15 {}
-L 4 100 50 120 50 {}
-B 5 117.5 47.5 122.5 52.5 {name=HI dir=out}
-T {HI} 95 44 0 1 0.15 0.15 {}
-L 4 100 70 120 70 {}
-B 5 117.5 67.5 122.5 72.5 {name=LO dir=out}
-T {LO} 95 64 0 1 0.15 0.15 {}
-T {@symname} -40 255 0 0 0.2 0.2 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=NB dir=in}
+T {NB} -95 124 0 0 0.15 0.15 {}
+L 4 100 110 120 110 {}
+B 5 117.5 107.5 122.5 112.5 {name=HI dir=out}
+T {HI} 95 104 0 1 0.15 0.15 {}
+L 4 100 130 120 130 {}
+B 5 117.5 127.5 122.5 132.5 {name=LO dir=out}
+T {LO} 95 124 0 1 0.15 0.15 {}
+T {@symname} -40 175 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 310 {}
+B 4 -100 -10 100 370 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=VDD dir=inout}
 T {VDD} 95 4 0 1 0.15 0.15 {}
@@ -42,28 +42,37 @@ L 4 -120 130 -100 130 {}
 B 5 -122.5 127.5 -117.5 132.5 {name=P2E dir=in}
 T {P2E} -95 124 0 0 0.15 0.15 {}
 L 4 -120 150 -100 150 {}
-B 5 -122.5 147.5 -117.5 152.5 {name=B2 dir=in}
-T {B2} -95 144 0 0 0.15 0.15 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=Q1 dir=in}
+T {Q1} -95 144 0 0 0.15 0.15 {}
 L 4 -120 170 -100 170 {}
-B 5 -122.5 167.5 -117.5 172.5 {name=B2E dir=in}
-T {B2E} -95 164 0 0 0.15 0.15 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=Q2 dir=in}
+T {Q2} -95 164 0 0 0.15 0.15 {}
 L 4 -120 190 -100 190 {}
-B 5 -122.5 187.5 -117.5 192.5 {name=RNGB dir=in}
-T {RNGB} -95 184 0 0 0.15 0.15 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=Q1E dir=in}
+T {Q1E} -95 184 0 0 0.15 0.15 {}
 L 4 -120 210 -100 210 {}
-B 5 -122.5 207.5 -117.5 212.5 {name=WL dir=in}
-T {WL} -95 204 0 0 0.15 0.15 {}
+B 5 -122.5 207.5 -117.5 212.5 {name=Q2E dir=in}
+T {Q2E} -95 204 0 0 0.15 0.15 {}
 L 4 -120 230 -100 230 {}
-B 5 -122.5 227.5 -117.5 232.5 {name=WH dir=in}
-T {WH} -95 224 0 0 0.15 0.15 {}
+B 5 -122.5 227.5 -117.5 232.5 {name=WIR dir=in}
+T {WIR} -95 224 0 0 0.15 0.15 {}
 L 4 -120 250 -100 250 {}
-B 5 -122.5 247.5 -117.5 252.5 {name=CLR dir=in}
-T {CLR} -95 244 0 0 0.15 0.15 {}
+B 5 -122.5 247.5 -117.5 252.5 {name=WIN dir=in}
+T {WIN} -95 244 0 0 0.15 0.15 {}
 L 4 -120 270 -100 270 {}
-B 5 -122.5 267.5 -117.5 272.5 {name=PB dir=in}
-T {PB} -95 264 0 0 0.15 0.15 {}
+B 5 -122.5 267.5 -117.5 272.5 {name=WOR dir=in}
+T {WOR} -95 264 0 0 0.15 0.15 {}
 L 4 -120 290 -100 290 {}
-B 5 -122.5 287.5 -117.5 292.5 {name=NB dir=in}
-T {NB} -95 284 0 0 0.15 0.15 {}
-T {@symname} -40 315 0 0 0.2 0.2 {}
+B 5 -122.5 287.5 -117.5 292.5 {name=WOS dir=in}
+T {WOS} -95 284 0 0 0.15 0.15 {}
+L 4 -120 310 -100 310 {}
+B 5 -122.5 307.5 -117.5 312.5 {name=CLR dir=in}
+T {CLR} -95 304 0 0 0.15 0.15 {}
+L 4 -120 330 -100 330 {}
+B 5 -122.5 327.5 -117.5 332.5 {name=PB dir=in}
+T {PB} -95 324 0 0 0.15 0.15 {}
+L 4 -120 350 -100 350 {}
+B 5 -122.5 347.5 -117.5 352.5 {name=NB dir=in}
+T {NB} -95 344 0 0 0.15 0.15 {}
+T {@symname} -40 375 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}
