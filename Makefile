@@ -153,3 +153,15 @@ CROSSING_CORNERS ?= ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings: netlists
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j 2 --out build/crossings
+
+# ---- Whole VCO and channel ------------------------------------------------------
+# The long benches on the kit's model, outside CI. Results are kept in
+# doc/whole-runs.md, failures too.
+WHOLE_BENCHES ?= vco_fs vco_dark vco_recover chain
+WHOLE_CORNERS ?= tt,slow,fast
+WHOLE_JOBS    ?= 4
+
+.PHONY: whole
+whole: netlists
+	$(SIGNOFF) sim whole/whole.toml $(WHOLE_BENCHES) --corner $(WHOLE_CORNERS) \
+	  -j $(WHOLE_JOBS) --out build/whole

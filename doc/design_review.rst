@@ -3,37 +3,115 @@ Design review
 
 The architecture was reviewed before any circuit existed. The table below keeps each finding with its
 failing case, severity, fix and the test or run that covers it, with the result of that run on the
-schematic. Results name the bench and corners that gave them.
+schematic. Results name the bench and corners that gave them, and come from `signoff sim` runs of the
+commit that carries them unless a row says otherwise.
 
-=====  ========  ==========================================================  ==============================================  ======================================  ==========================================================
-Id     Severity  Failing case                                                Fix                                             Test or run                             Result
-=====  ========  ==========================================================  ==============================================  ======================================  ==========================================================
-R1     fatal     Integrator stepped down, so OUT never reached VHI (0 Hz)    CS on VDARK in P1 and VIN in P2; CW to VSS      vco_step signed step and window         +9.95 mV and -1000.3 mV at tt, +9.83 and -1000.4 at fast;
-                                                                             in P1                                                                                   fs_100 open, 95.2 Hz in the stand-in run at tt
-R2     fatal     Five-transistor buffer could not raise the follower gate    Folded-cascode OTA                              buf_dc at every corner                  0.27, 0.18 and 0.41 mV (tt, slow, fast) against 10 mV
-R3     serious   Thresholds outside the comparator input ranges              Switched-capacitor comparators, auto-zeroed     vco_cmp at every corner                 8.0, 4.0 and 12.0 mV (tt, slow, fast) against 20 mV
-R4     fatal     SKIP locked the VCO for a slightly negative signal          Reverse window on LO                            vco_recover at every corner             built in vco_ctl, bench not written; open
-R5     serious   Inverting down shifter fired a pulse after reset            Non-inverting lvldn, EVT idles low              seq_tb reset case, lvl_check, chain     seq_tb met, lvldn passes at every corner, chain open
-R6     fatal     Up shifters undefined while VDDD is absent                  pwrok clamps every up-shifter output low        powerup at every corner                 3.0e-5, 2.9e-5 and 5.0e-5 nC against 0.15 nC, latches
-                                                                                                                                                                     forced both ways
-R7     serious   Reset in mid-pulse left charge on the electrode             Asynchronous reset to ZERO = 1, and Zero held   seq_tb reset case, reset_pulse          seq_tb met; 0.049, 0.053 and 0.047 nC left (tt, slow, fast)
-                                                                             60 cycles after reset                                                                   against 0.15 nC
-R8     serious   Stacked cascode sink sagged at slow, 30 uA                  Low-voltage cascodes                            drv_balance cascode margin              176 mV least at slow with 30 uA, 169 mV over 12 mismatch
-                                                                                                                                                                     samples; imbalance 0.031 % worst, 1.23 % under mismatch
-R9     serious   Chain and mismatch runs over the CPU budget                 Shorter chain, 2 ms slice timed first           chain CPU time in the README            open: no chain run has finished; the VCO alone costs 61 s
-                                                                                                                                                                     per simulated ms and the sequencer as kit transistors 111
-                                                                                                                                                                     to 121 s, so the logic runs as XSPICE gates
-R10    minor     One 10 pF MIM above the largest legal MIM area              CINT as two devices                             KLayout DRC of the drawn core           CINT is two 3,329 um2 MIMs and CW 5,127 um2 in the
-                                                                                                                                                                     schematic; core not drawn, DRC not run
-=====  ========  ==========================================================  ==============================================  ======================================  ==========================================================
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+Id     Severity  Failing case                                    Fix                                       Test or run                         Result
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+R1     fatal     Integrator stepped down, so OUT never reached   CS on VDARK in P1 and VIN in P2; CW to    vco_step signed step and window     +10.01 mV a cycle at full scale and windows of
+                 VHI (0 Hz)                                      VSS in P1                                                                     -1001.4 and +999.4 mV at tt (vco_step at tt, slow
+                                                                                                                                               and fast); fs_100 open
+R2     fatal     Five-transistor buffer could not raise the      Folded-cascode OTA                        buf_dc at every corner              0.27, 0.18 and 0.41 mV (tt, slow, fast) against 10
+                 follower gate                                                                                                                 mV
+R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.3 and 12.5 mV (tt, slow, fast) against 20 mV,
+                                                                 zeroed                                                                        decisions read at the end of P2
+R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         WUP window +999.4 mV at tt in vco_step and its order
+                 signal                                                                                                                        checked in the logic bench; vco_recover not run on
+                                                                                                                                               the new VCO (make whole); open
+R5     serious   Inverting down shifter fired a pulse after      Non-inverting lvldn, EVT idles low        seq_tb reset case, lvl_check,       seq_tb met; EVT now leaves the logic directly; chain
+                 reset                                                                                     chain                               open
+R6     fatal     Up shifters undefined while VDDD is absent      pwrok clamps every up-shifter output to   powerup at every corner             1.7e-5, 2.0e-5 and 1.5e-5 nC (tt, slow, fast)
+                                                                 its reset state                                                               against 0.15 nC, latches forced both ways
+R7     serious   Reset in mid-pulse left charge on the           Asynchronous reset to ZERO = 1, and Zero  seq_tb reset case, reset_pulse      seq_tb met; 0.048, 0.053 and 0.047 nC left (tt,
+                 electrode                                       held 60 cycles after reset                                                    slow, fast) against 0.15 nC
+R8     serious   Stacked cascode sink sagged at slow, 30 uA      Low-voltage cascodes                      drv_balance cascode margin          imbalance 0.106 % worst at every corner and 1.28 %
+                                                                                                                                               over 71 of 72 mismatch runs; the cascode margin was
+                                                                                                                                               not read again after the enable change
+R9     serious   Chain and mismatch runs over the CPU budget     Shorter chain, 2 ms slice timed first     chain CPU time in the README        open: the whole VCO costs 90 to 160 s of CPU a
+                                                                                                                                               simulated millisecond, so its benches run outside CI
+                                                                                                                                               (make whole)
+R10    minor     One 10 pF MIM above the largest legal MIM area  CINT as two devices                       KLayout DRC of the drawn core       CINT is two MIMs under 5,625 um2 in the schematic;
+                                                                                                                                               core not drawn, DRC not run
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
 
 A second reading added two cases, both entered below with the same columns.
 
-=====  ========  ==========================================================  ==============================================  ======================================  ==========================================================
-Id     Severity  Failing case                                                Fix                                             Test or run                             Result
-=====  ========  ==========================================================  ==============================================  ======================================  ==========================================================
-S1     serious   A 100 us reset at the end of a 30 uA cathodic phase left    Zero held for 60 cycles after RSTN rises,       reset_pulse at every corner (own row    0.049, 0.053 and 0.047 nC (tt, slow, fast); the planted
-                 about 13.7 nC, because Zero ended with the reset            events held until then                          reset_in_pulse, at most 0.15 nC)        fault reset_without_hold leaves 5.76 nC at tt
-S2     serious   After power-up the empty hold capacitor reads above full    VCO held cleared until the first sample after   vco_dark (own row dark_start)           built in vco_ctl, not simulated because the whole VCO does
-                 scale, so a dark pixel stimulates at about 130 Hz           reset has ended                                                                         not run; open
-=====  ========  ==========================================================  ==============================================  ======================================  ==========================================================
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+Id     Severity  Failing case                                    Fix                                       Test or run                         Result
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+S1     serious   A 100 us reset at the end of a 30 uA cathodic   Zero held for 60 cycles after RSTN        reset_pulse at every corner (own    0.048, 0.053 and 0.047 nC (tt, slow, fast); the
+                 phase left about 13.7 nC, because Zero ended    rises, events held until then             row reset_in_pulse, at most 0.15    planted fault reset_without_hold is caught
+                 with the reset                                                                            nC)
+S2     serious   After power-up the empty hold capacitor reads   VCO held cleared until the first sample   vco_dark (own row dark_start)       not yet measured on the new VCO; vco_dark runs
+                 above full scale, so a dark pixel stimulates    after reset has ended                                                         outside CI (make whole)
+                 at about 130 Hz
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+
+The first whole circuit was then read as netlists and run, and the control of the VCO moved into the
+synthesised logic. Findings L1 to L16 came from that review. The logic, the VCO's analog cells and the up
+shifters were rebuilt to it, and the results below are for the rebuilt cells.
+
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+Id     Severity  Failing case                                    Fix                                       Test or run                         Result
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+L1     fatal     CLR set the event latch, so EVTH was high       The logic's clear resets the event        Logic bench clear cases; vco_dark;  Logic bench: 0 failures;  powerup does not hold the
+                 through every reset                             register, WDN and WUP asynchronously      powerup; chain in the dark          VCO yet (listed)
+L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_step gives 99.99 Hz at tt; a vco_fs run at tt
+                 Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            stopped at 24.4 ms with 99.97 Hz from its own step
+                 77                                                                                                                            and window, before its third event; open
+L3     serious   The window kicked the summing node 0.99 V and   Outer plate ramped by a 0.5 uA bias-      vco_fs at slow: highest OUT,        vco_step: summing node within 74, 76 and 74 mV of
+                 OUT to 3.28 V                                   mirrored current, one step on the node    summing node excursion              VDARK (tt, slow, fast);  vco_fs not run at slow
+                                                                 per window                                                                    (listed)
+L4     serious   Global gear and reltol 1e-4 failed the VCO's    Options per bench with the reason beside  signoff notes no transient          No fallback in the sign-off run of this change; the
+                 operating point; benches took the transient     them; VCO benches start from the          fallback                            global option is gone
+                 fallback                                        shifters' clamped reset state
+L5     serious   The whole channel did not run at all            Chain starts from the reset state with    chain at tt, slow and fast          Open: at tt the chain stops on NaN at 11 us as VOK
+                                                                 VDD first and VDDD late; photodiode                                           rises and the up shifters leave their clamp
+                                                                 junction removed from the bench
+L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         Open: 71 of 72 (tt, 10 uA, sample 11 stops at 30.02
+                 cathodic turn-on                                switches take a delayed copy of CATH and                                      us as the CATH shifter's latch flips); worst 1.28 %
+                                                                 ANOD
+L7     minor     VCO schematics written by a program as rows of  Schematic writer retired; the .sch files  Review by reading                   Writer removed; vco_core and vco_cmp are hand-edited
+                 devices                                         are the sources                                                               first cuts with net labels, topology drawing listed
+L8     minor     CI took 35.5 min, 33 of them the stand-in       The stand-in leaves CI; the whole-VCO     Wall time of .ci/run on a clean     see the README's run-time section
+                                                                 benches run as make whole                 clone
+L9     fatal     Both steps of CW's outer plate on the node      Exactly one plate step on the node per    vco_step both signed windows        -1001.4/+999.4, -1001.1/+999.7 and -1001.8/+999.1 mV
+                 netted zero                                     window; inner plate breaks before make                                        (tt, slow, fast); the logic bench checks the order
+L10    serious   A few-microsecond ramp needed 3.5 uA from a 2   Ramp at 0.5 uA, OTA fold sources raised   Summing node excursion at slow      76 mV at slow in vco_step (input pair widened to
+                 uA OTA                                          to 1 uA each way                                                              16/2 um from 97 mV)
+L11    minor     A clear that only masked the event latch re-    The clear resets the event register, WDN  30 us RSTN pulses inside an event   Logic bench: no later event, 0 failures
+                 presented an event                              and WUP and returns CW to rest            and inside a WUP window
+L12    fatal     SMP seen only at CLK edges: about 60 % of 20    SMP caught on its own falling edge, then  Logic bench sweep of SMP's phase    Each step releases CLR exactly once; the planted
+                 us pulses missed and CLR never released         two flops on CLK                          in 5 us steps                       fault sample_on_clock is caught
+L13    serious   PMOS switches on active-low outputs tied VDD    No active-low control leaves the logic;   vco_fs excursion at each edge;      vco_core is all NMOS; vco_cmp's three inverters
+                 to OUT at each edge                             PMOS gates through VDD inverters beside   powerup with VDDD late              counted in lvl_gap; powerup with the VCO not built
+                                                                 them                                                                          (listed)
+L14    serious   The VOK clamp opened every switch, so           Clamp-high shifters for CLR, P1, P1E,     Operating points converge without   vco_fs and vco_dark start with VOK low and converge
+                 integrator nodes floated at power-up            Q1, Q1E, WIR and WOR                      fallback, OUT at its cleared level  by gmin stepping; the chain converges at its
+                                                                                                                                               operating point
+L15    minor     Shifter ratio of 1.5 gave a 4 ns gap and        Pull-down to PMOS ratio of 8.0 at slow,   lvl_gap at every corner             Least gap 42.3, 52.3 and 37.2 ns (tt, slow, fast)
+                 overlapping CS switches                         0 C, 1.08 and 3.6 V                                                           against 20 ns
+L16    serious   The comparators took about 4.4 fC a cycle from  Comparators without latches, and 1 pF     vco_step_cmp against vco_step       Full-scale step 10.013, 9.991 and 10.034 mV with the
+                 the integrator                                  from OUT to VSS                                                               comparators against 10.013, 9.993 and 10.034 mV
+                                                                                                                                               without (tt, slow, fast)
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+
+The work on those findings met four more faults, entered below.
+
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+Id     Severity  Failing case                                    Fix                                       Test or run                         Result
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+N1     serious   The chain's photodiode junction (dantenna, 4    Junction removed from the bench; the      Front end of the chain without the  0.975 V held after 2 ms at 33 pA, as pix_fs gives
+                 um2) drew over 100 pA, four times the light,    next frame's reset holds PD from 2.09 ms  VCO at tt
+                 so the held signal was about 1.3 V
+N2     serious   Every up shifter kicks its output 0.15 to 0.5   Five fixes tried, none kept every node    Fine-step runs of each variant at   Open (listed as lvl_rail_kicks); one driver mismatch
+                 V and inner nodes up to 0.9 V outside the       within 50 mV                              tt, slow and fast                   run and the chain stop at shifter edges
+                 rails at its edges
+N3     serious   The whole VCO costs 90 to 160 s of CPU a        xtrtol restores trtol beside XSPICE;      CPU per simulated ms                Open (listed as vco_runtime)
+                 simulated millisecond (400 to 800 time points   long benches outside CI
+                 an edge over 280 devices)
+N4     minor     The step nonlinearity of 0.32 % came from the   Range change after the last read; reltol  vco_step at every corner            0.0143 % worst against 0.5 %
+                 bench: its range changed inside the last 100    1e-5 and a 0.1 us step in vco_step
+                 Hz read
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
