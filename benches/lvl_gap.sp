@@ -82,12 +82,14 @@ xlp2b    P2B  VDD   pswitches
 
 * ---- Pull-down against latch PMOS ------------------------------------------------
 * The shifter latch's devices at VDD = 3.6 V whatever the corner, each at half
-* of VDD across it: the condition is read at the slow corner.
+* of VDD across it: the condition is read at the slow corner. The pull-down
+* has lvlup's VOK device in series, with its gate at VDD.
 vrat     RATS     0        3.6
 vratd    RATD     0        1.8
 vratn    RATN     RATD     0
 vratp    RATP     RATD     0
-xratn    RATN VDDD 0 0 sg13_hv_nmos w=4u l=0.45u ng=1
+xratk    RATN RATS RATE 0 sg13_hv_nmos w=4u l=0.45u ng=1
+xratn    RATE VDDD 0 0 sg13_hv_nmos w=4u l=0.45u ng=1
 xratp    RATP 0 RATS RATS sg13_hv_pmos w=0.5u l=4u ng=1
 
 .tran 10n 700u 0 1u

@@ -51,22 +51,27 @@ C {lab_pin.sym} 780 120 0 0 {name=l6b lab=AB}
 C {lab_pin.sym} 820 150 0 1 {name=l6c lab=VSS}
 C {lab_pin.sym} 820 120 0 1 {name=l6d lab=VSS}
 T {as M5} 860 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 90 0 1 {name=lc3a lab=Q}
+C {lab_pin.sym} 1200 150 0 1 {name=lc3b lab=VSS}
+T {73 fF, absorbs M4's channel charge} 1240 130 0 0 0.15 0.15 {}
 
 T {---- Output gated by VOK ----} 0 250 0 0 0.3 0.3 {}
 T {Y is NAND of QB and VOK, so M7 clamps it high while VOK is low and M10 cuts the pull-down.} 0 285 0 0 0.2 0.2 {}
-T {The weak pull-up charges C1 and the switch gates over about 100 ns, so a switch turns on late; M9 and M10 discharge them in about 15 ns.} 0 310 0 0 0.2 0.2 {}
+T {The weak pull-up charges C1 and the switch gates over about 150 ns, so a switch turns on late; M9 and M10 discharge them in about 15 ns.} 0 310 0 0 0.2 0.2 {}
+T {The pull-up is kept short and C1 large, because the model moves a long channel's charge at once and Y is kicked by it.} 0 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 380 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 350 0 1 {name=l7a lab=VDD}
 C {lab_pin.sym} 20 380 0 0 {name=l7b lab=VOK}
 C {lab_pin.sym} 60 410 0 1 {name=l7c lab=Y}
 C {lab_pin.sym} 60 380 0 1 {name=l7d lab=VDD}
 T {clamp, only holds a gate load} 100 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 380 0 0 {name=M8 l=80u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 380 0 0 {name=M8 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 350 0 1 {name=l8a lab=VDD}
 C {lab_pin.sym} 420 380 0 0 {name=l8b lab=QB}
 C {lab_pin.sym} 460 410 0 1 {name=l8c lab=Y}
 C {lab_pin.sym} 460 380 0 1 {name=l8d lab=VDD}
-T {long, about 0.7 uA at fast} 500 390 0 0 0.15 0.15 {}
+T {weak, sets the ramp with C1} 500 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 380 0 0 {name=M9 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 350 0 1 {name=l9a lab=Y}
 C {lab_pin.sym} 780 380 0 0 {name=l9b lab=QB}
@@ -79,7 +84,7 @@ C {lab_pin.sym} 780 500 0 0 {name=l10b lab=VOK}
 C {lab_pin.sym} 820 530 0 1 {name=l10c lab=VSS}
 C {lab_pin.sym} 820 500 0 1 {name=l10d lab=VSS}
 T {as M9} 860 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 1 {name=lc1a lab=Y}
 C {lab_pin.sym} 1200 530 0 1 {name=lc1b lab=VSS}
-T {37 fF, sets the turn-on ramp whatever the load} 1240 510 0 0 0.15 0.15 {}
+T {150 fF, sets the turn-on ramp whatever the load} 1240 510 0 0 0.15 0.15 {}

@@ -27,6 +27,7 @@ C {lab_pin.sym} 60 120 0 1 {name=l2d lab=VSS}
 T {minimum inverter} 100 130 0 0 0.15 0.15 {}
 
 T {---- Latch ----} 400 -80 0 0 0.3 0.3 {}
+T {M16 and M15 hold the latch in its clamp state while VOK is low, so VOK's edge does no more than a change of A.} 400 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 0 0 0 {name=M3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 1 {name=l3a lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l3b lab=Q}
@@ -40,21 +41,42 @@ C {lab_pin.sym} 820 30 0 1 {name=l4c lab=Q}
 C {lab_pin.sym} 820 0 0 1 {name=l4d lab=VDD}
 T {as M3} 860 10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 120 0 0 {name=M5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 90 0 1 {name=l5a lab=QB}
+C {lab_pin.sym} 460 90 0 1 {name=l5a lab=QE}
 C {lab_pin.sym} 420 120 0 0 {name=l5b lab=A}
 C {lab_pin.sym} 460 150 0 1 {name=l5c lab=VSS}
 C {lab_pin.sym} 460 120 0 1 {name=l5d lab=VSS}
 T {wide, flips against M3 at VGS 1.08 V} 500 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -200 0 0 {name=M15 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -230 0 1 {name=l15a lab=QB}
+C {lab_pin.sym} 420 -200 0 0 {name=l15b lab=VOK}
+C {lab_pin.sym} 460 -170 0 1 {name=l15c lab=QE}
+C {lab_pin.sym} 460 -200 0 1 {name=l15d lab=VSS}
+T {as M5, cuts it while VOK is low} 500 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 120 0 0 {name=M6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 90 0 1 {name=l6a lab=Q}
 C {lab_pin.sym} 780 120 0 0 {name=l6b lab=AB}
 C {lab_pin.sym} 820 150 0 1 {name=l6c lab=VSS}
 C {lab_pin.sym} 820 120 0 1 {name=l6d lab=VSS}
 T {as M5} 860 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 1 {name=l16a lab=Q}
+C {lab_pin.sym} 780 -200 0 0 {name=l16b lab=VOKB}
+C {lab_pin.sym} 820 -170 0 1 {name=l16c lab=VSS}
+C {lab_pin.sym} 820 -200 0 1 {name=l16d lab=VSS}
+T {clamp, holds Q low while VOK is low} 860 -190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 90 0 1 {name=lc3a lab=Q}
+C {lab_pin.sym} 1200 150 0 1 {name=lc3b lab=VSS}
+T {73 fF, absorbs M4's channel charge} 1240 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=lc4a lab=QB}
+C {lab_pin.sym} 1200 30 0 1 {name=lc4b lab=VSS}
+T {as C3, for M3} 1240 10 0 0 0.15 0.15 {}
 
 T {---- Output gated by VOK ----} 0 250 0 0 0.3 0.3 {}
-T {Y is NOR of X and VOKB. M12 is the clamp, and M9 opens the pull-up so the clamp never fights the latch.} 0 285 0 0 0.2 0.2 {}
-T {The weak pull-up charges C1 and the switch gates over about 100 ns, so a switch turns on late; M11 discharges them in about 10 ns.} 0 310 0 0 0.2 0.2 {}
+T {Y is the inverse of X. M12 clamps it while VOK is low, when the latch already holds X high.} 0 285 0 0 0.2 0.2 {}
+T {The weak pull-up charges C1 and the switch gates over about 200 ns, so a switch turns on late; M11 discharges them in about 10 ns.} 0 310 0 0 0.2 0.2 {}
+T {The pull-up is kept short and C1 large, because the model moves a long channel's charge at once and Y is kicked by it.} 0 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 380 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 350 0 1 {name=l7a lab=VDD}
 C {lab_pin.sym} 20 380 0 0 {name=l7b lab=VOK}
@@ -67,18 +89,12 @@ C {lab_pin.sym} 20 500 0 0 {name=l8b lab=VOK}
 C {lab_pin.sym} 60 530 0 1 {name=l8c lab=VSS}
 C {lab_pin.sym} 60 500 0 1 {name=l8d lab=VSS}
 T {minimum inverter} 100 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 380 0 0 {name=M9 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 350 0 1 {name=l9a lab=VDD}
-C {lab_pin.sym} 420 380 0 0 {name=l9b lab=VOKB}
-C {lab_pin.sym} 460 410 0 1 {name=l9c lab=ypull}
-C {lab_pin.sym} 460 380 0 1 {name=l9d lab=VDD}
-T {long, with M10 about 0.7 uA at fast} 500 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 500 0 0 {name=M10 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 470 0 1 {name=l10a lab=ypull}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 500 0 0 {name=M10 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 470 0 1 {name=l10a lab=VDD}
 C {lab_pin.sym} 420 500 0 0 {name=l10b lab=X}
 C {lab_pin.sym} 460 530 0 1 {name=l10c lab=Y}
 C {lab_pin.sym} 460 500 0 1 {name=l10d lab=VDD}
-T {as M9} 500 510 0 0 0.15 0.15 {}
+T {weak, sets the ramp with C1} 500 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 500 0 0 {name=M11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l11a lab=Y}
 C {lab_pin.sym} 780 500 0 0 {name=l11b lab=X}
@@ -91,14 +107,14 @@ C {lab_pin.sym} 780 620 0 0 {name=l12b lab=VOKB}
 C {lab_pin.sym} 820 650 0 1 {name=l12c lab=VSS}
 C {lab_pin.sym} 820 620 0 1 {name=l12d lab=VSS}
 T {clamp, only holds a gate load} 860 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 1 {name=lc1a lab=Y}
 C {lab_pin.sym} 1200 530 0 1 {name=lc1b lab=VSS}
-T {37 fF, sets the turn-on ramp whatever the load} 1240 510 0 0 0.15 0.15 {}
+T {200 fF, sets the turn-on ramp whatever the load} 1240 510 0 0 0.15 0.15 {}
 
 T {---- Turn-off delay ----} 0 750 0 0 0.3 0.3 {}
-T {X follows QB, but rises through a weak PMOS into C2, so Y falls about 30 ns after an early shifter's output.} 0 785 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 880 0 0 {name=M13 l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {X follows QB, but rises through a weak PMOS into C2, so Y falls about 40 ns after an early shifter's output.} 0 785 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 880 0 0 {name=M13 l=12u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 850 0 1 {name=l13a lab=VDD}
 C {lab_pin.sym} 20 880 0 0 {name=l13b lab=Q}
 C {lab_pin.sym} 60 910 0 1 {name=l13c lab=X}
@@ -110,7 +126,7 @@ C {lab_pin.sym} 20 1000 0 0 {name=l14b lab=Q}
 C {lab_pin.sym} 60 1030 0 1 {name=l14c lab=VSS}
 C {lab_pin.sym} 60 1000 0 1 {name=l14d lab=VSS}
 T {quick, adds little to the turn-on} 100 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 440 1000 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 1000 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 440 970 0 1 {name=lc2a lab=X}
 C {lab_pin.sym} 440 1030 0 1 {name=lc2b lab=VSS}
-T {37 fF} 480 1010 0 0 0.15 0.15 {}
+T {150 fF, so M13 can stay short} 480 1010 0 0 0.15 0.15 {}

@@ -56,3 +56,12 @@ The latch nodes need the same treatment as the output: slower edges on the input
 capacitance on Q and QB, and the late variant's delay node needs its pull-down held until its long PMOS has
 switched. Each change must then be checked against the gaps, the turn-off time (about 15 ns, because 1 ns
 edges into the driver's enable gates stopped its mismatch runs) and the pull-down to PMOS current ratio.
+
+## 5 Short pull-ups
+
+A kick from a long pull-up grows with the square of its length when its turn-on time is kept, because
+its channel charge grows with the length and the capacitance it charges must shrink with its current. A
+form with 0.5 um by 20 um pull-ups, 150 to 200 fF on Y and 73 fF on the latch nodes cut the worst output
+kick at tt from -452 to -115 mV and the worst latch node from -581 to -173 mV, and met the gaps at every
+corner. The figures, the kick that stops the whole channel at VOK's rise, and the forms tried against it
+are in the note "Up shifters at VOK's rise in the whole channel". The cells now carry that form (form B).
