@@ -130,23 +130,35 @@ $(OSDI)/.spiceinit: $(OSDI)/psp103.osdi
 # signoff loads the kit's psp103.osdi ahead of any the project lists, so it
 # can't run the limited model. This assembles a bench through signoff sim,
 # whose own run may stall, and runs that deck again with the limited model.
-# Latches need trtol 0.1 to toggle once an edge (doc/notes/seq-kit-flops.md).
-# make own BENCH=vco_fs CORNER=tt
-OWN := build/own/$(BENCH)/spec/$(BENCH)/$(CORNER)
-OWN_OPTIONS ?= trtol=0.1
+# The kit's flip-flops as transistors needed trtol 0.1 to toggle once an edge
+# (note "Sequencer as kit transistors stalls the chain"); the logic now runs as XSPICE
+# gates, so the default is ngspice's own. Pass OWN_OPTIONS=trtol=0.1 for them.
+# make own BENCH=chain CORNER=tt
+OWN := build/own/$(BENCH)-$(CORNER)/spec/$(BENCH)/$(CORNER)
+OWN_OPTIONS ?=
 
 .PHONY: own
 own: netlists $(OSDI)/.spiceinit
-	-$(SIGNOFF) sim signoff/pixel.toml $(BENCH) --corner $(CORNER) --out build/own/$(BENCH) > build/own.$(BENCH).log 2>&1
+	@mkdir -p build/own
+	-$(SIGNOFF) sim whole/whole.toml $(BENCH) --corner $(CORNER) --out build/own/$(BENCH)-$(CORNER) \
+	  > build/own/$(BENCH)-$(CORNER).log 2>&1
 	sed -i 's/^\.option seed=.*/& $(OWN_OPTIONS)/' $(OWN)/run.sp
 	cd $(OWN) && SPICE_USERINIT_DIR=$(CURDIR)/$(OSDI) ngspice -b run.sp > run.log 2>&1
 	@grep -E '^[a-z_0-9]+ += ' $(OWN)/run.log | grep -v -E ' (failed|out of interval)' || true
 	@if [ "$(BENCH)" = chain ]; then $(PYTHON) -m pixel.measure chain $(OWN)/chain.txt $(OWN)/run.log; fi
 
+# The whole channel on the stand-in at each corner, one run a core:
+# make -j3 standin
+STANDIN_CORNERS ?= tt slow fast
+.PHONY: standin $(STANDIN_CORNERS:%=standin-%)
+standin: $(STANDIN_CORNERS:%=standin-%)
+$(STANDIN_CORNERS:%=standin-%): standin-%: netlists $(OSDI)/.spiceinit
+	$(MAKE) own BENCH=chain CORNER=$*
+
 # ---- Corner crossings --------------------------------------------------------
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI. Results are kept in doc/crossings.md.
-CROSSING_BENCHES ?= buf_dc buf_pm sh_droop pix_fs drv_balance lvl_check
+CROSSING_BENCHES ?= buf_dc buf_pm sh_droop pix_fs drv_balance lvl_check lvl_gap vco_step vco_cmp int_pm
 CROSSING_CORNERS ?= ss_cold,ff_hot_low,ss_bcs,ff_wcs
 
 .PHONY: crossings

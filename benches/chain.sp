@@ -60,21 +60,31 @@ velec  ELECM  VMID 0
 
 * The rate rests on a 10 mV step a cycle, and the solver's charge error grows
 * with reltol: at 1e-4 the whole VCO stopped on NaN at 24.4 ms. ngspice cuts
-* trtol to 1 beside XSPICE devices; xtrtol restores the default 7.
-.option reltol=1e-5 xtrtol=7
+* trtol to 1 beside XSPICE devices; xtrtol restores the default 7. abstol
+* 1e-10: once an edge forces steps under 1e-15 s, the electrode's 100 nF makes
+* the default 1e-12 A on source currents unreachable and the step collapses
+* (note "Whole channel: the time step collapses at edges"); this deck reads node voltages
+* only, which keep vntol.
+.option reltol=1e-5 xtrtol=7 abstol=1e-10
 .tran 1u 28m 0 1u
+
+* Nominal supplies for the traces: the supplies start at 0 V, so the traces
+* divide by these, not by the supply vectors
+.csparam vdd_nom = {vdd}
+.csparam vddd_nom = {vddd}
 
 .control
 save v(vdark) v(xch.hold) v(evt) v(vddd) v(vdd) v(xch.cathh) v(xch.anodh) v(xch.zeroh)
 +    v(xch.vcoout) i(velec)
 run
+rusage time
 
 * Trace for the measurement
 let signal = v(vdark) - v(xch.hold)
-let evt = v(evt) / v(vddd)
-let cath = v(xch.cathh) / v(vdd)
-let anod = v(xch.anodh) / v(vdd)
-let zero = v(xch.zeroh) / v(vdd)
+let evt = v(evt) / vddd_nom
+let cath = v(xch.cathh) / vdd_nom
+let anod = v(xch.anodh) / vdd_nom
+let zero = v(xch.zeroh) / vdd_nom
 set wr_singlescale
 set wr_vecnames
 wrdata chain.txt signal evt cath anod zero

@@ -57,8 +57,12 @@ velec  ELECM  VMID 0
 
 * The rate rests on a 10 mV step a cycle, and the solver's charge error grows
 * with reltol: at 1e-4 the whole VCO stopped on NaN at 24.4 ms. ngspice cuts
-* trtol to 1 beside XSPICE devices; xtrtol restores the default 7.
-.option reltol=1e-5 xtrtol=7
+* trtol to 1 beside XSPICE devices; xtrtol restores the default 7. abstol
+* 1e-10: once an edge forces steps under 1e-15 s, the electrode's 100 nF makes
+* the default 1e-12 A on source currents unreachable and the step collapses
+* (note "Whole channel: the time step collapses at edges"); the supply currents read here
+* are microamperes.
+.option reltol=1e-5 xtrtol=7 abstol=1e-10
 .tran 1u 3.5m 0 1u
 
 * ---- Average over whole clock cycles after the sample ---------------------------

@@ -135,7 +135,7 @@ C {lab_pin.sym} 400 840 0 0 {name=l78 lab=oh2}
 C {lab_pin.sym} 440 870 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 440 840 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 840 0 0 {name=MH14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 810 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 860 810 0 1 {name=l81 lab=hx}
 C {lab_pin.sym} 820 840 0 0 {name=l82 lab=hb}
 C {lab_pin.sym} 860 870 0 1 {name=l83 lab=HI}
 C {lab_pin.sym} 860 840 0 1 {name=l84 lab=VDD}
@@ -144,6 +144,20 @@ C {lab_pin.sym} 1280 810 0 1 {name=l85 lab=HI}
 C {lab_pin.sym} 1240 840 0 0 {name=l86 lab=hb}
 C {lab_pin.sym} 1280 870 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1280 840 0 1 {name=l88 lab=VSS}
+T {HI and LO are NOR gates with P1E: low while the comparators auto-zero,
+so the logic's inputs never rest at mid-rail.} 1640 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 840 0 0 {name=MH16 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Twice MH14's width: in series with it} 1680 900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1660 810 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 1620 840 0 0 {name=l202 lab=P1E}
+C {lab_pin.sym} 1660 870 0 1 {name=l203 lab=hx}
+C {lab_pin.sym} 1660 840 0 1 {name=l204 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 840 0 0 {name=MH17 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {As MH15} 2080 900 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2060 810 0 1 {name=l205 lab=HI}
+C {lab_pin.sym} 2020 840 0 0 {name=l206 lab=P1E}
+C {lab_pin.sym} 2060 870 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 2060 840 0 1 {name=l208 lab=VSS}
 
 T {---- VLO = 0.75 VDARK: input capacitors ----} 0 960 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1080 0 0 {name=C3 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
@@ -223,7 +237,7 @@ C {lab_pin.sym} 1700 1320 0 1 {name=l140 lab=VDD}
 
 T {---- VLO: output inverter ----} 0 1440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=ML12 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 20 1530 0 1 {name=l141 lab=lx}
 C {lab_pin.sym} -20 1560 0 0 {name=l142 lab=ol2}
 C {lab_pin.sym} 20 1590 0 1 {name=l143 lab=LO}
 C {lab_pin.sym} 20 1560 0 1 {name=l144 lab=VDD}
@@ -232,3 +246,15 @@ C {lab_pin.sym} 440 1530 0 1 {name=l145 lab=LO}
 C {lab_pin.sym} 400 1560 0 0 {name=l146 lab=ol2}
 C {lab_pin.sym} 440 1590 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 440 1560 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1560 0 0 {name=ML14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Short: ML12 sets LO's rise} 880 1620 0 0 0.15 0.15 {}
+C {lab_pin.sym} 860 1530 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 820 1560 0 0 {name=l210 lab=P1E}
+C {lab_pin.sym} 860 1590 0 1 {name=l211 lab=lx}
+C {lab_pin.sym} 860 1560 0 1 {name=l212 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1560 0 0 {name=ML15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Holds LO low in P1E} 1300 1620 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 1530 0 1 {name=l213 lab=LO}
+C {lab_pin.sym} 1240 1560 0 0 {name=l214 lab=P1E}
+C {lab_pin.sym} 1280 1590 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 1280 1560 0 1 {name=l216 lab=VSS}

@@ -16,21 +16,22 @@ R2     fatal     Five-transistor buffer could not raise the      Folded-cascode 
                  follower gate                                                                                                                 mV
 R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.3 and 12.5 mV (tt, slow, fast) against 20 mV,
                                                                  zeroed                                                                        decisions read at the end of P2
-R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         WUP window +999.4 mV at tt in vco_step and its order
-                 signal                                                                                                                        checked in the logic bench; vco_recover not run on
-                                                                                                                                               the new VCO (make whole); open
+R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover at tt (make whole, work tree of
+                 signal                                                                                                                        2026-12-23): first event 12.9 ms after full scale,
+                                                                                                                                               against 20 ms; slow and fast not run (listed)
 R5     serious   Inverting down shifter fired a pulse after      Non-inverting lvldn, EVT idles low        seq_tb reset case, lvl_check,       seq_tb met; EVT now leaves the logic directly; chain
                  reset                                                                                     chain                               open
-R6     fatal     Up shifters undefined while VDDD is absent      pwrok clamps every up-shifter output to   powerup at every corner             1.7e-5, 2.0e-5 and 1.5e-5 nC (tt, slow, fast)
+R6     fatal     Up shifters undefined while VDDD is absent      pwrok clamps every up-shifter output to   powerup at every corner             1.72e-5, 1.99e-5 and 1.52e-5 nC (tt, slow, fast)
                                                                  its reset state                                                               against 0.15 nC, latches forced both ways
-R7     serious   Reset in mid-pulse left charge on the           Asynchronous reset to ZERO = 1, and Zero  seq_tb reset case, reset_pulse      seq_tb met; 0.048, 0.053 and 0.047 nC left (tt,
+R7     serious   Reset in mid-pulse left charge on the           Asynchronous reset to ZERO = 1, and Zero  seq_tb reset case, reset_pulse      seq_tb met; 0.049, 0.054 and 0.047 nC left (tt,
                  electrode                                       held 60 cycles after reset                                                    slow, fast) against 0.15 nC
-R8     serious   Stacked cascode sink sagged at slow, 30 uA      Low-voltage cascodes                      drv_balance cascode margin          imbalance 0.106 % worst at every corner and 1.28 %
-                                                                                                                                               over 71 of 72 mismatch runs; the cascode margin was
-                                                                                                                                               not read again after the enable change
+R8     serious   Stacked cascode sink sagged at slow, 30 uA      Low-voltage cascodes                      drv_balance cascode margin          Least cascode margin 175.5 mV (slow, 30 uA);
+                                                                                                                                               imbalance 0.039 % worst at every corner and 0.73 %
+                                                                                                                                               worst over 72 mismatch runs
 R9     serious   Chain and mismatch runs over the CPU budget     Shorter chain, 2 ms slice timed first     chain CPU time in the README        open: the whole VCO costs 90 to 160 s of CPU a
-                                                                                                                                               simulated millisecond, so its benches run outside CI
-                                                                                                                                               (make whole)
+                                                                                                                                               simulated millisecond and the chain about 210 s on
+                                                                                                                                               the stand-in (5863 s for 28 ms at tt), so these
+                                                                                                                                               benches run outside CI (make whole, make standin)
 R10    minor     One 10 pF MIM above the largest legal MIM area  CINT as two devices                       KLayout DRC of the drawn core       CINT is two MIMs under 5,625 um2 in the schematic;
                                                                                                                                                core not drawn, DRC not run
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
@@ -40,12 +41,14 @@ A second reading added two cases, both entered below with the same columns.
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 Id     Severity  Failing case                                    Fix                                       Test or run                         Result
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
-S1     serious   A 100 us reset at the end of a 30 uA cathodic   Zero held for 60 cycles after RSTN        reset_pulse at every corner (own    0.048, 0.053 and 0.047 nC (tt, slow, fast); the
+S1     serious   A 100 us reset at the end of a 30 uA cathodic   Zero held for 60 cycles after RSTN        reset_pulse at every corner (own    0.049, 0.054 and 0.047 nC (tt, slow, fast); the
                  phase left about 13.7 nC, because Zero ended    rises, events held until then             row reset_in_pulse, at most 0.15    planted fault reset_without_hold is caught
                  with the reset                                                                            nC)
-S2     serious   After power-up the empty hold capacitor reads   VCO held cleared until the first sample   vco_dark (own row dark_start)       not yet measured on the new VCO; vco_dark runs
-                 above full scale, so a dark pixel stimulates    after reset has ended                                                         outside CI (make whole)
-                 at about 130 Hz
+S2     serious   After power-up the empty hold capacitor reads   VCO held cleared until the first sample   vco_dark (own row dark_start)       vco_dark (make whole, work tree of 2026-12-23 with
+                 above full scale, so a dark pixel stimulates    after reset has ended                                                         HI and LO held low in P1E): no event before the
+                 at about 130 Hz                                                                                                               sample ends at tt, slow and fast, EVT at most 59 nV,
+                                                                                                                                               2.1 nV and 2.7 uV, OUT held at 1.300 V; runs outside
+                                                                                                                                               CI, so the row stays listed
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 
 The first whole circuit was then read as netlists and run, and the control of the VCO moved into the
@@ -55,23 +58,31 @@ shifters were rebuilt to it, and the results below are for the rebuilt cells.
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 Id     Severity  Failing case                                    Fix                                       Test or run                         Result
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
-L1     fatal     CLR set the event latch, so EVTH was high       The logic's clear resets the event        Logic bench clear cases; vco_dark;  Logic bench: 0 failures;  powerup does not hold the
-                 through every reset                             register, WDN and WUP asynchronously      powerup; chain in the dark          VCO yet (listed)
-L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_step gives 99.99 Hz at tt; a vco_fs run at tt
-                 Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            stopped at 24.4 ms with 99.97 Hz from its own step
-                 77                                                                                                                            and window, before its third event; open
+L1     fatal     CLR set the event latch, so EVTH was high       The logic's clear resets the event        Logic bench clear cases; vco_dark;  Logic bench: 0 failures; vco_dark at tt, slow and
+                 through every reset                             register, WDN and WUP asynchronously      powerup; chain in the dark          fast: EVT at most 59 nV, 2.1 nV and 2.7 uV through
+                                                                                                                                               reset (work tree of 2026-12-23); powerup does not
+                                                                                                                                               hold the VCO yet (listed)
+L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_fs at tt (make whole, work tree of 2026-12-23):
+                 Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            100.0 Hz against 100.06 Hz from its own step and
+                 77                                                                                                                            window, and 99.99 Hz from vco_step; slow stopped at
+                                                                                                                                               9.2 ms (listed)
 L3     serious   The window kicked the summing node 0.99 V and   Outer plate ramped by a 0.5 uA bias-      vco_fs at slow: highest OUT,        vco_step: summing node within 74, 76 and 74 mV of
-                 OUT to 3.28 V                                   mirrored current, one step on the node    summing node excursion              VDARK (tt, slow, fast);  vco_fs not run at slow
-                                                                 per window                                                                    (listed)
+                 OUT to 3.28 V                                   mirrored current, one step on the node    summing node excursion              VDARK (tt, slow, fast) and at most 77 mV at the
+                                                                 per window                                                                    crossings; vco_fs at tt: OUT at most 2.342 V,
+                                                                                                                                               summing node within 79 mV; vco_fs at slow stopped at
+                                                                                                                                               9.2 ms, before its first window (listed)
 L4     serious   Global gear and reltol 1e-4 failed the VCO's    Options per bench with the reason beside  signoff notes no transient          No fallback in the sign-off run of this change; the
                  operating point; benches took the transient     them; VCO benches start from the          fallback                            global option is gone
                  fallback                                        shifters' clamped reset state
-L5     serious   The whole channel did not run at all            Chain starts from the reset state with    chain at tt, slow and fast          Open: at tt the chain stops on NaN at 11 us as VOK
-                                                                 VDD first and VDDD late; photodiode                                           rises and the up shifters leave their clamp
-                                                                 junction removed from the bench
-L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         Open: 71 of 72 (tt, 10 uA, sample 11 stops at 30.02
-                 cathodic turn-on                                switches take a delayed copy of CATH and                                      us as the CATH shifter's latch flips); worst 1.28 %
-                                                                 ANOD
+L5     serious   The whole channel did not run at all            Chain starts from the reset state with    chain at tt, slow and fast          Open on the kit's model: the 28 ms chain stops with
+                                                                 VDD first and VDDD late; photodiode                                           its step collapsed at 550 us (tt), 2.04 ms (slow)
+                                                                 junction removed from the bench; then N5                                      and 250 us (fast) (N7); on the stand-in model it
+                                                                 to N7                                                                         runs to its end with 0.13 % at tt and 0.33 % at fast
+                                                                                                                                               against 20 % (stand-in figures); 'tool:' rows
+                                                                                                                                               main_tt and main_all
+L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         72 of 72, worst 0.73 % (slow, 10 uA, sample 5), once
+                 cathodic turn-on                                switches take a delayed copy of CATH and                                      the up shifters lost their floating pull-up node
+                                                                 ANOD                                                                          (N2); 71 of 72 before
 L7     minor     VCO schematics written by a program as rows of  Schematic writer retired; the .sch files  Review by reading                   Writer removed; vco_core and vco_cmp are hand-edited
                  devices                                         are the sources                                                               first cuts with net labels, topology drawing listed
 L8     minor     CI took 35.5 min, 33 of them the stand-in       The stand-in leaves CI; the whole-VCO     Wall time of .ci/run on a clean     see the README's run-time section
@@ -90,14 +101,14 @@ L13    serious   PMOS switches on active-low outputs tied VDD    No active-low c
 L14    serious   The VOK clamp opened every switch, so           Clamp-high shifters for CLR, P1, P1E,     Operating points converge without   vco_fs and vco_dark start with VOK low and converge
                  integrator nodes floated at power-up            Q1, Q1E, WIR and WOR                      fallback, OUT at its cleared level  by gmin stepping; the chain converges at its
                                                                                                                                                operating point
-L15    minor     Shifter ratio of 1.5 gave a 4 ns gap and        Pull-down to PMOS ratio of 8.0 at slow,   lvl_gap at every corner             Least gap 42.3, 52.3 and 37.2 ns (tt, slow, fast)
-                 overlapping CS switches                         0 C, 1.08 and 3.6 V                                                           against 20 ns
+L15    minor     Shifter ratio of 1.5 gave a 4 ns gap and        Pull-down to PMOS ratio of 8.0 at slow,   lvl_gap at every corner             Least gap 41.8, 57.3 and 32.5 ns (tt, slow, fast)
+                 overlapping CS switches                         0 C, 1.08 and 3.6 V                                                           against 20 ns; ratio 8.0 at slow
 L16    serious   The comparators took about 4.4 fC a cycle from  Comparators without latches, and 1 pF     vco_step_cmp against vco_step       Full-scale step 10.013, 9.991 and 10.034 mV with the
                  the integrator                                  from OUT to VSS                                                               comparators against 10.013, 9.993 and 10.034 mV
                                                                                                                                                without (tt, slow, fast)
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 
-The work on those findings met four more faults, entered below.
+The work on those findings met seven more faults, entered below.
 
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 Id     Severity  Failing case                                    Fix                                       Test or run                         Result
@@ -105,13 +116,28 @@ Id     Severity  Failing case                                    Fix            
 N1     serious   The chain's photodiode junction (dantenna, 4    Junction removed from the bench; the      Front end of the chain without the  0.975 V held after 2 ms at 33 pA, as pix_fs gives
                  um2) drew over 100 pA, four times the light,    next frame's reset holds PD from 2.09 ms  VCO at tt
                  so the held signal was about 1.3 V
-N2     serious   Every up shifter kicks its output 0.15 to 0.5   Five fixes tried, none kept every node    Fine-step runs of each variant at   Open (listed as lvl_rail_kicks); one driver mismatch
-                 V and inner nodes up to 0.9 V outside the       within 50 mV                              tt, slow and fast                   run and the chain stop at shifter edges
-                 rails at its edges
+N2     serious   Every up shifter kicked its output 0.15 to 0.5  Latch clamped through VOK, one short      Fine-step runs of each variant at   Chain passes VOK's rise; worst kick on Y now
+                 V outside the rails at its edges, and a         pull-up into 150 to 200 fF on Y, MIM      tt, slow and fast                   -115/+69 mV and on a latch node -173 mV at tt;
+                 floating pull-up node fell to -27.7 V as VOK    capacitors on the latch nodes                                                 driver mismatch 72 of 72; kicks and the floating
+                 rose, which stopped the whole channel                                                                                         series node QE listed (lvl_rail_kicks)
 N3     serious   The whole VCO costs 90 to 160 s of CPU a        xtrtol restores trtol beside XSPICE;      CPU per simulated ms                Open (listed as vco_runtime)
                  simulated millisecond (400 to 800 time points   long benches outside CI
                  an edge over 280 devices)
 N4     minor     The step nonlinearity of 0.32 % came from the   Range change after the last read; reltol  vco_step at every corner            0.0143 % worst against 0.5 %
                  bench: its range changed inside the last 100    1e-5 and a 0.1 us step in vco_step
                  Hz read
+N5     serious   While the comparators auto-zeroed, HI and LO    HI and LO are NOR gates with P1E, low     vco_cmp and vco_step_cmp at tt;     vco_cmp 8.4 mV and full-scale step 10.013 mV at tt,
+                 rested at 0.3 to 2.4 V, so the logic's inputs   while the comparators auto-zero           chain slices; crossings             as before; vco_cmp at most 8.5 mV at the four
+                 crossed their threshold slowly and drew                                                                                       crossings; LO still falls slowly in P2 through its
+                 crowbar current in the down shifters and port                                                                                 long output devices
+                 buffers
+N6     serious   The logic's bridges switched at a fixed 0.6 V   Bridges follow VDDD: inputs read against  chain slices; powerup and           Chain at tt from 11.2 to 152 us before N5; powerup
+                 and drove a fixed 1.2 V while VDDD ramped, so   VDDD/2 + 50 mV, outputs a fraction of     reset_pulse at tt                   1.72e-5 nC and reset_in_pulse 0.0487 nC at tt,
+                 every input crossed at once and outputs drove   VDDD                                                                          unchanged
+                 port buffers above their supply
+N7     serious   The chain and iq stopped with the step below    abstol 1e-10 in the chain and iq decks;   chain, 28 ms, at tt, slow and fast  abstol 1e-10 carried the kit's model from 11 to 550
+                 1e-15 s at edges: the electrode's 100 nF and    the whole channel also run on the stand-  on the kit's model and on the       us (tt) and 100 us to 2.04 ms (slow), fast at 250
+                 the 1e-12 A tolerance on source currents could  in model                                  stand-in; iq                        us; the stand-in ran the chain to its end at tt and
+                 not both be met                                                                                                               fast (0.13 and 0.33 %) and iq to 12.35 uA at tt;
+                                                                                                                                               'tool:' rows for main_tt, main_all and iq
 =====  ========  ==============================================  ========================================  ==================================  ====================================================

@@ -142,13 +142,23 @@ class Writer:
         for port, _ in outputs:
             lines.append(f"xbuf_{port} {port} a_{port} VDD VSS sg13g2_buf_1")
 
+        # The bridges follow the logic's own supply, as its gates would: an
+        # input is read against half of VDD plus 50 mV, and an output is a
+        # fraction of VDD. With fixed levels every input crossed together while
+        # VDD ramped, and outputs drove VDD's full level into buffers at half of
+        # it. The 50 mV keeps an input low while VDD is still near 0 V, where a
+        # threshold of 1 mV sat in the solver's noise.
         lines += ["", "* Bridges"]
+        for port in inputs:
+            lines.append(f"bin_{port} m_{port} VSS v=v(a_{port},VSS)-0.5*v(VDD,VSS)")
+        for port, _ in outputs:
+            lines.append(f"bout_{port} a_{port} VSS v=v(n_{port},VSS)*v(VDD,VSS)")
         if inputs:
-            lines.append(f"abridge_in [{' '.join('a_' + p for p in inputs)}] "
+            lines.append(f"abridge_in [{' '.join('m_' + p for p in inputs)}] "
                          f"[{' '.join('d_' + p for p in inputs)}] {self.model('adc')}")
         if outputs:
             lines.append(f"abridge_out [{' '.join(output_nets)}] "
-                         f"[{' '.join('a_' + p for p, _ in outputs)}] {self.model('dac')}")
+                         f"[{' '.join('n_' + p for p, _ in outputs)}] {self.model('dac')}")
 
         lines += ["", "* Gates and registers"] + body
 
@@ -157,8 +167,8 @@ class Writer:
         lines += [
             "",
             "* Models",
-            f".model {self.model('adc')} adc_bridge(in_low={{vddd/2}} in_high={{vddd/2}})",
-            f".model {self.model('dac')} dac_bridge(out_low=0 out_high={{vddd}} t_rise=1n t_fall=1n)",
+            f".model {self.model('adc')} adc_bridge(in_low=50m in_high=50m)",
+            f".model {self.model('dac')} dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)",
             f".model {self.model('not')} d_inverter(rise_delay=1n fall_delay=1n)",
             f".model {self.model('buf')} d_buffer(rise_delay=1n fall_delay=1n)",
             f".model {self.model('dff0')} d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)",

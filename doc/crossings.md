@@ -53,5 +53,26 @@ transient fallback.
 
 No block stopped working and no row was missed at a crossing. Note that `lvl_check` printed
 lvlup_high = 3.6 V at the 3.0 V crossings, so that bench sets its own supply and its figures say nothing of
-3.0 V. The VCO's benches are not in this run. They are added to `CROSSING_BENCHES` in the Makefile, with
-`signoff/vco.toml` in the configuration's includes.
+3.0 V.
+
+The VCO's benches and the up shifters' gap bench were added to `CROSSING_BENCHES` afterwards, with
+`signoff/vco.toml` in the configuration's includes, and run on 2026-12-23 on the work tree that the commit
+after 742ac89 carries (HI and LO held low in P1E, the logic's bridges following VDDD):
+
+    signoff sim crossings/crossings.toml lvl_gap vco_step vco_cmp int_pm \
+      --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2 --out build/crossings
+
+| Block       | Bench       | Figure (unit)                       | Limit       | ss_cold | ff_hot_low | ss_bcs  | ff_wcs  | Status |
+|-------------|-------------|-------------------------------------|-------------|---------|------------|---------|---------|--------|
+| lvlup       | lvl_gap     | least gap gap_ns (ns)               | at least 20 | 52.4    | 42.3       | 46.9    | 37.5    | met    |
+| vco_core    | vco_step    | range_ratio                         | 1.94 to 2.06 | 1.9998 | 2.0003     | 2.0004  | 2.0004  | met    |
+| vco_core    | vco_step    | nonlin_pct (%)                      | at most 0.5 | 0.0186  | 0.0150     | 0.0079  | 0.0358  | met    |
+| vco_core    | vco_step    | full-scale step step_mv_fs (mV)     | no row      | 10.007  | 10.031     | 10.029  | 10.002  |        |
+| vco_core    | vco_step    | windows window_mv, window_up_mv (mV) | no row     | -1001.2, +999.6 | -1001.5, +999.4 | -1001.3, +999.5 | -1001.6, +999.3 | |
+| vco_core    | vco_step    | summing node excursion sum_exc_mv (mV) | no row   | 76.7    | 74.8       | 77.2    | 73.7    |        |
+| vco_core    | int_pm      | phase margin pm_deg (deg)           | at least 55 | 90.46   | 90.40      | 90.49   | 90.36   | met    |
+| vco_cmp     | vco_cmp     | decision error err_mv (mV)          | at most 20  | 4.40    | 8.41       | 8.52    | 8.21    | met    |
+
+The VCO met every row at every crossing. The summing node stayed within 77.2 mV of VDARK, against the 0.1 V
+of the architecture. The whole VCO and the chain are not run at the crossings; they don't yet run to their
+end at the sign-off corners under sign-off.

@@ -1,0 +1,83 @@
+# Whole-VCO and whole-channel runs
+
+These benches run the whole VCO (its logic as XSPICE gates behind kit port buffers, 13 up shifters, the
+down shifters, vco_core and vco_cmp) or the whole channel on the kit's MOS model. They cost 90 to 200 s of
+CPU a simulated millisecond, so they run outside CI from `whole/whole.toml` (`make whole`), and their rows
+stay in `signoff/pending`. Each figure below names the command, the commit or work tree and the date of its
+run. All are schematic figures at the corners of the specification. Runs on the stand-in model (the kit's
+PSP 103 with Newton voltage limiting, `make own`, `make standin`) are marked as stand-in figures.
+
+The work tree of 2026-12-23 is commit 742ac89 with the changes that the commit after it carries: HI and LO
+held low in P1E, the logic's bridges following VDDD, and abstol 1e-10 in the chain and iq decks.
+
+## 1 Dark start-up (vco_dark, row dark_start)
+
+The hold capacitor is empty, so the buffer gives about 1.15 V of signal, and the VCO must stay cleared
+until the first sample after reset ends at 10.02 ms. A figure of 0 means no event came before then.
+
+| Corner | early | Highest EVT before the sample | Highest OUT before the sample | OUT at 10.45 ms |
+|---|---|---|---|---|
+| tt | 0 | 59 nV | 1.2998 V | 1.3230 V |
+| slow | 0 | 2.1 nV | 1.2998 V | 1.3228 V |
+| fast | 0 | 2.7 uV | 1.2997 V | 1.3232 V |
+
+`make whole WHOLE_BENCHES=vco_dark WHOLE_CORNERS=tt,slow,fast WHOLE_JOBS=3`, work tree of 2026-12-23, on
+the kit's model; each corner took 20 to 37 minutes of wall time on one core. The row is met at every corner.
+A run of commit 742ac89 (before HI and LO were held low in P1E) stopped with its step collapsed at
+2.40 ms at slow; the same bench on commit 8bfcce0 had given 0 at every corner.
+
+## 2 Full-scale rate (vco_fs, row fs_100)
+
+`signoff sim signoff/pixel.toml vco_fs --corner tt`, commit 65def26, 2026-12-23, reltol 1e-5: the run
+stopped on NaN at 21.5 ms ("Timestep too small", first NaN on VDARK), after its first event at 10.30 ms
+and before its third, so f_hz has no value. Across the first event the step was 9.998 mV and the window
+-1000.1 mV, which give 99.97 Hz, against 99.99 Hz from vco_step's step and window at tt. OUT peaked at
+2.341 V and the summing node stayed within 61 mV of VDARK. An earlier run at reltol 1e-4 stopped at
+24.4 ms with the same step and window.
+
+`make whole WHOLE_BENCHES=vco_fs`, work tree of 2026-12-23, kit's model, reltol 1e-5:
+
+| Corner | f_hz | Rate from the run's step and window | Step | Window | Highest OUT | Summing node excursion | Result |
+|---|---|---|---|---|---|---|---|
+| tt | 100.0 | 100.06 Hz | 10.007 mV | -1000.1 mV | 2.342 V | 79.0 mV | met (80 to 120 Hz) |
+| slow | none | | | | | | the step collapsed at 9.20 ms, 0.23 us after a clock edge, before the first event |
+| fast | not finished when this document was written | | | | | | |
+
+At tt the first and third events came at 10.30 and 30.30 ms, so the mean of two periods is 100.0 Hz,
+within 0.06 % of the rate that the run's own step and window give (L2 asks for 1 %). The tt run took
+about 78 minutes of wall time.
+
+## 3 Recovery from a negative signal (vco_recover, row vco_recover)
+
+`make whole WHOLE_BENCHES=vco_recover WHOLE_CORNERS=tt`, work tree of 2026-12-23, kit's model: 0.3 V of
+negative signal walked OUT down to 1.0019 V, just above VLO, and 5 mV of negative signal held it there until
+12 ms; full scale then brought the first event at 24.90 ms, 12.90 ms later, against 20 ms. The run took
+about 60 minutes of wall time. Slow and fast were not run.
+
+## 4 Whole channel (chain, rows main_tt and main_all) and quiescent current (iq)
+
+The note "Whole channel: the time step collapses at edges" holds the 0.5 ms and 1 ms slices that led to
+the present decks. The full 28 ms deck was then run at each corner.
+
+On the kit's model, `signoff sim whole/whole.toml chain --corner C`, work tree of 2026-12-23, abstol 1e-10,
+each run stopped with its step collapsed (no chain figure):
+
+| Corner | Stop | At |
+|---|---|---|
+| tt | 550.2 us | 0.2 us after a rising clock edge; VDARK named |
+| slow | 2.0407 ms | SMP's fall at the end of the frame's sample; no node named |
+| fast | 250.2 us | 0.2 us after a rising clock edge, up-shifter latches switching; no node named |
+
+Stand-in figures: the same deck on the stand-in model, run with ngspice on the deck that `make own BENCH=chain
+CORNER=C` assembles (the target `make standin` runs all three), work tree of 2026-12-23:
+
+| Corner | Held signal | Rate | Rate expected | Rate error | Cathodic, gap, anodic, Zero (us) | Width error | main figure | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.918 V | 91.74 Hz | 91.79 Hz | 0.043 % | 499.87, 100.13, 499.87, 999.86 | 0.130 % | 0.130 % (at most 20) | 5863 s |
+| slow | not finished when this document was written | | | | | | | |
+| fast | 0.914 V | 91.74 Hz | 91.42 Hz | 0.327 % | 499.89, 100.11, 499.89, 999.88 | 0.113 % | 0.327 % (at most 20) | 5909 s |
+
+The rate counts whole clock cycles, 109 of 100 us between the two events, so 91.74 Hz is the nearest rate
+to the held signal's 91.8 Hz. The iq deck on the kit's model stopped at 11.0 us, also with abstol 1e-10; on
+the stand-in it gave 12.35 uA at tt (12.34 uA from VDD, 7.5 nA from VDDD, where only the logic's port buffers
+draw, since its gates are XSPICE), against 16 uA, in 627 s of CPU for 3.5 ms.
