@@ -29,9 +29,10 @@ R8     serious   Stacked cascode sink sagged at slow, 30 uA      Low-voltage cas
                                                                                                                                                imbalance 0.039 % worst at every corner and 0.73 %
                                                                                                                                                worst over 72 mismatch runs
 R9     serious   Chain and mismatch runs over the CPU budget     Shorter chain, 2 ms slice timed first     chain CPU time in the README        open: the whole VCO costs 90 to 160 s of CPU a
-                                                                                                                                               simulated millisecond and the chain about 210 s on
-                                                                                                                                               the stand-in (5863 s for 28 ms at tt), so these
-                                                                                                                                               benches run outside CI (make whole, make standin)
+                                                                                                                                               simulated millisecond and the chain 210 to 290 s on
+                                                                                                                                               the stand-in (5863 s for 28 ms at tt, 8228 s at
+                                                                                                                                               slow), so these benches run outside CI (make whole,
+                                                                                                                                               make standin)
 R10    minor     One 10 pF MIM above the largest legal MIM area  CINT as two devices                       KLayout DRC of the drawn core       CINT is two MIMs under 5,625 um2 in the schematic;
                                                                                                                                                core not drawn, DRC not run
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
@@ -62,24 +63,25 @@ L1     fatal     CLR set the event latch, so EVTH was high       The logic's cle
                  through every reset                             register, WDN and WUP asynchronously      powerup; chain in the dark          fast: EVT at most 59 nV, 2.1 nV and 2.7 uV through
                                                                                                                                                reset (work tree of 2026-12-23); powerup does not
                                                                                                                                                hold the VCO yet (listed)
-L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_fs at tt (make whole, work tree of 2026-12-23):
-                 Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            100.0 Hz against 100.06 Hz from its own step and
-                 77                                                                                                                            window, and 99.99 Hz from vco_step; slow stopped at
-                                                                                                                                               9.2 ms (listed)
-L3     serious   The window kicked the summing node 0.99 V and   Outer plate ramped by a 0.5 uA bias-      vco_fs at slow: highest OUT,        vco_step: summing node within 74, 76 and 74 mV of
-                 OUT to 3.28 V                                   mirrored current, one step on the node    summing node excursion              VDARK (tt, slow, fast) and at most 77 mV at the
-                                                                 per window                                                                    crossings; vco_fs at tt: OUT at most 2.342 V,
-                                                                                                                                               summing node within 79 mV; vco_fs at slow stopped at
-                                                                                                                                               9.2 ms, before its first window (listed)
+L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_fs (make whole, work tree of 2026-12-23): 100.0
+                 Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            Hz at tt and fast, within 0.06 and 0.29 % of 100.06
+                 77                                                                                                                            and 100.29 Hz from each run's own step and window;
+                                                                                                                                               slow stopped at 9.2 ms (listed)
+L3     serious   The window kicked the summing node 0.99 V and   Outer plate ramped by a 0.5 uA            vco_fs at slow: highest OUT,        vco_step: summing node within 74, 76 and 74 mV of
+                 OUT to 3.28 V                                   bias-mirrored current, one step on the    summing node excursion              VDARK (tt, slow, fast) and at most 77 mV at the
+                                                                 node per window                                                               crossings; vco_fs: OUT at most 2.342 V (tt) and
+                                                                                                                                               2.491 V (fast), summing node within 79 and 81 mV;
+                                                                                                                                               vco_fs at slow stopped at 9.2 ms, before its first
+                                                                                                                                               window (listed)
 L4     serious   Global gear and reltol 1e-4 failed the VCO's    Options per bench with the reason beside  signoff notes no transient          No fallback in the sign-off run of this change; the
                  operating point; benches took the transient     them; VCO benches start from the          fallback                            global option is gone
                  fallback                                        shifters' clamped reset state
 L5     serious   The whole channel did not run at all            Chain starts from the reset state with    chain at tt, slow and fast          Open on the kit's model: the 28 ms chain stops with
                                                                  VDD first and VDDD late; photodiode                                           its step collapsed at 550 us (tt), 2.04 ms (slow)
                                                                  junction removed from the bench; then N5                                      and 250 us (fast) (N7); on the stand-in model it
-                                                                 to N7                                                                         runs to its end with 0.13 % at tt and 0.33 % at fast
-                                                                                                                                               against 20 % (stand-in figures); 'tool:' rows
-                                                                                                                                               main_tt and main_all
+                                                                 to N7                                                                         runs to its end with 0.13, 0.16 and 0.33 % (tt,
+                                                                                                                                               slow, fast) against 20 % (stand-in figures); 'tool:'
+                                                                                                                                               rows main_tt and main_all
 L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         72 of 72, worst 0.73 % (slow, 10 uA, sample 5), once
                  cathodic turn-on                                switches take a delayed copy of CATH and                                      the up shifters lost their floating pull-up node
                                                                  ANOD                                                                          (N2); 71 of 72 before
@@ -136,8 +138,9 @@ N6     serious   The logic's bridges switched at a fixed 0.6 V   Bridges follow 
                  every input crossed at once and outputs drove   VDDD                                                                          unchanged
                  port buffers above their supply
 N7     serious   The chain and iq stopped with the step below    abstol 1e-10 in the chain and iq decks;   chain, 28 ms, at tt, slow and fast  abstol 1e-10 carried the kit's model from 11 to 550
-                 1e-15 s at edges: the electrode's 100 nF and    the whole channel also run on the stand-  on the kit's model and on the       us (tt) and 100 us to 2.04 ms (slow), fast at 250
-                 the 1e-12 A tolerance on source currents could  in model                                  stand-in; iq                        us; the stand-in ran the chain to its end at tt and
-                 not both be met                                                                                                               fast (0.13 and 0.33 %) and iq to 12.35 uA at tt;
-                                                                                                                                               'tool:' rows for main_tt, main_all and iq
+                 1e-15 s at edges: the electrode's 100 nF and    the whole channel also run on the         on the kit's model and on the       us (tt) and from 100 us to 2.04 ms (slow), fast at
+                 the 1e-12 A tolerance on source currents could  stand-in model                            stand-in; iq                        250 us; the stand-in ran the chain to its end at tt,
+                 not both be met                                                                                                               slow and fast (0.13, 0.16 and 0.33 %) and iq to
+                                                                                                                                               12.35 uA at tt; 'tool:' rows for main_tt, main_all
+                                                                                                                                               and iq
 =====  ========  ==============================================  ========================================  ==================================  ====================================================

@@ -7,32 +7,34 @@ sampling capacitor), and a SystemVerilog sequencer makes each event a charge-bal
 10 or 30 uA into 10 kOhm and 100 nF.
 
 ```
- IPH + CPD                 VDARK                                            IREF 1 uA
-    |                        |                                                  |
-  [pix]-OUT->[sh]-HOLD->[buf]-VIN->[vco_core]-OUT->[vco_cmp]-HI,LO->[vco_ctl]-EVTH->[lvldn]-EVT->[seq]
- [rstref]   [bias] NB, PB, IDRV   [pwrok] VOK   [lvlup] x5   [drv]-ELEC-> 10 kOhm + 100 nF -> VMID
+ IPH + CPD                 VDARK                                              IREF 1 uA
+    |                        |                                                    |
+  [pix]-OUT->[sh]-HOLD->[buf]-VIN->[vco_core]-OUT->[vco_cmp]-HI,LO->[lvldn]->[vco_ctl]-EVT->[seq]
+ [rstref]   [bias] NB, PB, IDRV   [pwrok] VOK   [lvlup] x16 from the logic    [drv]-ELEC-> 10 kOhm + 100 nF -> VMID
 ```
+
+vco_ctl and seq are synthesised logic at VDDD. Each control that the VDD domain needs leaves the logic
+through an up shifter that VOK clamps to the reset state while VDDD is absent.
 
 ## 1 Results
 
 The table below is signoff's specification table from `signoff run signoff/pixel.toml`, run by
-`.ci/run` on a clean clone of commit d0643de on 2026-12-22. Every figure comes from the schematic, with
-estimated wire loads. The rows that ask for the extracted VCO core are judged on its schematic until the
-core is drawn.
+`.ci/run` on a clean clone of commit 9d1c120 on 2026-12-23. Every figure comes from the schematic, with estimated wire
+loads. The rows that ask for the extracted VCO core are judged on its schematic until the core is drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole channel at typical, 100 Hz range, light for about 0.9 V: worst of pulse-rate error (% of 100 Hz full scale, against the held signal) and phase-width error (% of 500/100/500/1000 us) | at most 20 |  | % |  |  |  | not measured |
 | Whole channel at every corner: the same figure as main_tt | at most 20 |  | % |  |  |  | not measured |
-| Start-up: \|charge into the electrode\| from a supply ramp (vdd first, vddd late, 30 uA selected) through reset, before any VCO event | at most 0.15 | 4.9854e-05 | nC | fast | 2.8475e-05 | 4.9854e-05 | met on the schematic |
+| Start-up: \|charge into the electrode\| from a supply ramp (vdd first, vddd late, 30 uA selected) through reset, before any VCO event | at most 0.15 | 1.9885e-05 | nC | slow | 1.5181e-05 | 1.9885e-05 | met on the schematic |
 | Full-scale frequency, 100 Hz range, 1.0 V signal, mean of two periods (extracted VCO core) | at least 80, at most 120 |  | Hz |  |  |  | not measured |
-| Integrator step charge, 100 Hz range over 50 Hz range, under mismatch (extracted VCO core) | at least 1.94, at most 2.06 | 2.0115 |  | tt sample 12 | 2.0038 | 2.0115 | met on the schematic |
-| Integrator step nonlinearity over 0.1 to 1.0 V, % of full-scale step, worse of both ranges (extracted VCO core) | at most 0.5 | 0.32031 | % | fast | 0.21617 | 0.32031 | met on the schematic |
-| \|Hold droop\| over 100 ms at 70 C (schematic) | at most 10 | 0.10796 | mV | fast temp=70 | 0.054249 | 0.10796 | met on the schematic |
+| Integrator step charge, 100 Hz range over 50 Hz range, under mismatch (extracted VCO core) | at least 1.94, at most 2.06 | 2.0037 |  | tt sample 5 | 1.9973 | 2.0037 | met on the schematic |
+| Integrator step nonlinearity over 0.1 to 1.0 V, % of full-scale step, worse of both ranges (extracted VCO core) | at most 0.5 | 0.014322 | % | slow | 0.014274 | 0.014322 | met on the schematic |
+| \|Hold droop\| over 100 ms at 70 C (schematic) | at most 10 | 0.10724 | mV | tt temp=70 | 0.03966 | 0.10724 | met on the schematic |
 | Sample-and-hold buffer phase margin, loaded by the VCO input (schematic) | at least 55 | 78.382 | deg | fast | 78.382 | 80.388 | met on the schematic |
-| Stability: integrator amplifier phase margin in its transfer-phase feedback (schematic) | at least 55 | 90.906 | deg | fast | 90.906 | 91.221 | met on the schematic |
-| \|Charge imbalance\| before Zero at 10 uA (isel=0) and 30 uA (isel=1), every corner (schematic) | at most 3 | 0.031003 | % | slow isel=1 | 0.0023683 | 0.031003 | met on the schematic |
-| \|Charge imbalance\| before Zero at 10 and 30 uA under mismatch at every corner (schematic) | at most 3 |  | % |  |  |  | not measured |
+| Stability: integrator amplifier phase margin in its transfer-phase feedback (schematic) | at least 55 | 90.398 | deg | fast | 90.398 | 90.436 | met on the schematic |
+| \|Charge imbalance\| before Zero at 10 uA (isel=0) and 30 uA (isel=1), every corner (schematic) | at most 3 | 0.038791 | % | fast isel=1 | 0.0018267 | 0.038791 | met on the schematic |
+| \|Charge imbalance\| before Zero at 10 and 30 uA under mismatch at every corner (schematic) | at most 3 | 0.73189 | % | slow isel=0 sample 5 | 0.00016079 | 0.73189 | met on the schematic |
 | Quiescent current of vdd and vddd, reference branch included, electrode current excluded, from a transient (schematic) | at most 16 |  | uA |  |  |  | not measured |
 | Average-rate INL over 0.1 to 1.0 V, 100 Hz range, % of full scale (model) | at most 1 |  | % |  |  |  | not measured |
 | Average-rate INL over 0.1 to 1.0 V, 50 Hz range, % of full scale (model) | at most 1 |  | % |  |  |  | not measured |
@@ -46,62 +48,86 @@ core is drawn.
 | Worst routed hold slack at slow and fast Liberty corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-routing violations of the sequencer's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Buffer \|VIN - HOLD\| over HOLD = 0.3 to 1.3 V (schematic) | at most 10 | 0.41038 | mV | fast | 0.18011 | 0.41038 | met on the schematic |
-| Worst distance of a comparator decision from its threshold, both comparators (schematic) | at most 20 | 11.99 | mV | fast | 3.9914 | 11.99 | met on the schematic |
+| Worst distance of a comparator decision from its threshold, both comparators (schematic) | at most 20 | 12.306 | mV | fast | 4.4149 | 12.306 | met on the schematic |
 | 1 if an event comes before the end of the first sample after reset, with an empty hold capacitor (schematic) | at most 0 |  |  |  |  |  | not measured |
 | Time from full-scale light to the first event after a slightly negative signal held OUT near VLO (schematic) | at most 20 |  | ms |  |  |  | not measured |
-| \|Electrode charge\| when Zero opens after a 100 us reset at the end of a 30 uA cathodic phase (schematic, sequencer as logic) | at most 0.15 | 0.053487 | nC | slow | 0.047121 | 0.053487 | met on the schematic |
+| Least gap between phase pairs at each switch's threshold (schematic) | at least 20 | 32.525 | ns | fast | 32.525 | 57.303 | met on the schematic |
+| \|Electrode charge\| when Zero opens after a 100 us reset at the end of a 30 uA cathodic phase (schematic, sequencer as logic) | at most 0.15 | 0.053483 | nC | slow | 0.0471 | 0.053483 | met on the schematic |
 
-The whole switched-capacitor VCO does not run under sign-off. The kit's MOS model has no Newton voltage
-limiting, so ngspice reaches NaN at the VCO's first clock edges and stops with "Timestep too small". A
-copy of the model with limiting, built from the kit's source (`models/psp103-limiting.patch`), runs the
-VCO, but signoff loads the kit's own model first and can't use it. The chain, the full-scale frequency,
-the quiescent current and the VCO's recovery and dark start-up rows therefore have no sign-off figure,
-and each stands in `signoff/pending` with its reason. `make own BENCH=vco_fs CORNER=tt` runs the VCO on
-the limited model as a stand-in (CI prints it). It reads 95.2 Hz at tt, inside the specification's 80 to
-120 Hz, but EVTH powers up high and OUT spikes during the window (`doc/notes/vco-event-glitch.md`). Each VCO cell meets its own bench under sign-off.
+The rows of the whole VCO and the whole channel (main_tt, main_all, fs_100, iq, dark_start and
+vco_recover) have no figure under sign-off, and each stands in `signoff/pending` with its reason. The whole
+VCO costs 90 to 160 s of CPU a simulated millisecond on the kit's model, so its benches run outside CI
+(`make whole`). On the kit's model, which has no Newton voltage limiting, the chain and iq stop with
+"Timestep too small" once an edge has forced the step below 1e-15 s (note "Whole channel: the time step
+collapses at edges"). Outside CI, on the kit's model, vco_fs gives 100.0 Hz at tt and fast, vco_dark no
+early event at tt, slow and fast, and vco_recover 12.9 ms at tt; vco_fs and vco_recover stop at slow. The document "Whole-VCO and whole-channel
+runs" records each such run, failures too.
 
-## 2 Commands
+## 2 Stand-in figures
 
-The main job runs the whole channel at the typical corner and prints the held signal, the rate, each
-phase width, the combined error and ngspice's CPU time:
+These are stand-in figures, not sign-off figures: the whole channel on a copy of the kit's PSP 103 with
+Newton voltage limiting (`models/psp103-limiting.patch`, built from the kit's own source), outside signoff.
+`make -j3 standin` runs `make own BENCH=chain CORNER=<corner>` at tt, slow and fast. The figures below come
+from ngspice runs, on 2026-12-23, of the decks that the `own` target assembled from the sources that commit
+9d1c120 carries, with the same options; `make standin` itself was written afterwards and has not been run
+to its end.
 
-    make sim BENCH=chain CORNER=tt
+| Corner | Held signal | Rate (expected) | Cathodic, gap, anodic, Zero (us) | main figure (at most 20 %) | CPU |
+|---|---|---|---|---|---|
+| tt | 0.918 V | 91.74 Hz (91.79 Hz) | 499.87, 100.13, 499.87, 999.86 | 0.130 % | 5863 s |
+| slow | 0.917 V | 91.74 Hz (91.75 Hz) | 499.84, 100.16, 499.84, 999.83 | 0.158 % | 8228 s |
+| fast | 0.914 V | 91.74 Hz (91.42 Hz) | 499.89, 100.11, 499.89, 999.88 | 0.327 % | 5909 s |
+
+The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 627 s of CPU).
+The logic's gates are XSPICE, so only its port buffers draw from VDDD (7.5 nA). The document "Whole-VCO and
+whole-channel runs" gives the kit-model runs of the same decks, which stop at 550 us (tt), 2.04 ms (slow)
+and 250 us (fast).
+
+## 3 Commands
 
 Everything that CI runs (build, tests and sign-off) runs with:
 
     bash .ci/run
 
-`make test` runs the Python tests alone.
+The test command is `make test` (the Python tests). One bench at one corner runs with
+`make sim BENCH=vco_step CORNER=slow`. Runs outside CI, each recorded in `doc/`:
 
-## 3 Run time
+| Command | What it runs | Record |
+|---|---|---|
+| `make whole` | vco_fs, vco_dark, vco_recover and chain on the kit's model | "Whole-VCO and whole-channel runs" |
+| `make -j3 standin` | the chain on the stand-in model at tt, slow and fast | section 2 above |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | "Corner crossings" |
+| `make seq_tb` | the logic's self-checking Icarus benches | printed counts |
 
-CPU time is ngspice's own analysis time on one thread. No chain run has finished yet, so the chain's
-CPU time is not known. The 2 ms slice at slow could not be timed, because it stops at 0.2 ms with the
-kit's model. Its parts were timed instead, at tt:
+## 4 Run time
 
-| Run | CPU per simulated ms |
+CPU time is ngspice's own analysis time on one thread, or wall time on one core where ngspice printed
+none.
+
+| Run | Time |
 |---|---|
-| Channel without the VCO, kit model, first 1 ms | 18 s |
-| Whole VCO, limited model, vco_fs (33 ms in 754 s) | 23 s |
-| Whole VCO, limited model, trtol 0.1 (33 ms in 2001 s) | 61 s |
-| Sequencer as kit transistors, limited model, trtol 0.1 | 111 to 121 s |
-| Sequencer as XSPICE logic with kit port buffers, alone | 1.2 s |
+| chain, 28 ms, stand-in, tt | 5863 s of CPU (about 210 s a simulated ms) |
+| chain, 28 ms, stand-in, slow | 8228 s of CPU |
+| chain, 28 ms, stand-in, fast | 5909 s of CPU |
+| iq, 3.5 ms, stand-in, tt | 627 s of CPU |
+| vco_fs, 33 ms, kit's model, tt | about 78 min of wall time |
+| vco_recover, 25 ms, kit's model, tt | about 60 min of wall time |
+| vco_dark, 10.5 ms, kit's model, each corner | 20 to 37 min of wall time |
 
-Together these put the 28 ms chain near 19 minutes against its budget of 15 at the default trtol, and
-near 37 minutes at trtol 0.1, which the kit's latches need.
+The whole `.ci/run` on a clean clone of commit 9d1c120 took 3 min 1 s of wall time and 14 min of CPU on 8
+cores, with three long ngspice runs of this section beside it. Its sign-off took 128 s for the specification's
+rows and 47 s for the planted faults. The iq bench stops at 11 us on the kit's model, so CI runs no long
+transient.
 
-The whole `.ci/run` on a clean clone of commit d0643de took 37 min 22 s of wall time and 58 min of CPU
-on 8 cores, over the 30 minutes CI aims at. Its sign-off took about 6 minutes, and the VCO stand-in at
-trtol 0.1 ran beside it for the rest (2001 s of CPU).
-
-## 4 Tools
+## 5 Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, xschem,
 Yosys, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending
 list.
 
-The sequencer runs in the chain and the reset-in-pulse bench as its synthesised logic in XSPICE behind
-kit port buffers, not as kit transistors, because the kit's flip-flops stall ngspice
-(`doc/notes/seq-kit-flops.md`). The schematics of the VCO cells are written by `scripts/vco_cells.py`
-(`make vco_cells`).
+The logic runs in ngspice as its synthesised gates in XSPICE behind kit port buffers
+(`scripts/logic_xspice.py`), not as kit transistors, because the kit's flip-flops stall ngspice. The
+bridges follow VDDD: an input is read against half of VDDD plus 50 mV, and an output is a fraction of
+VDDD. The cells are xschem schematics in `cells/`; the VCO and the top level are hand-written SPICE in
+`spice/`.

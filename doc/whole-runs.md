@@ -41,18 +41,23 @@ and before its third, so f_hz has no value. Across the first event the step was 
 |---|---|---|---|---|---|---|---|
 | tt | 100.0 | 100.06 Hz | 10.007 mV | -1000.1 mV | 2.342 V | 79.0 mV | met (80 to 120 Hz) |
 | slow | none | | | | | | the step collapsed at 9.20 ms, 0.23 us after a clock edge, before the first event |
-| fast | not finished when this document was written | | | | | | |
+| fast | 100.0 | 100.29 Hz | 10.030 mV | -1000.1 mV | 2.491 V | 80.9 mV | met (80 to 120 Hz) |
 
-At tt the first and third events came at 10.30 and 30.30 ms, so the mean of two periods is 100.0 Hz,
-within 0.06 % of the rate that the run's own step and window give (L2 asks for 1 %). The tt run took
-about 78 minutes of wall time.
+At tt the first and third events came at 10.30 and 30.30 ms, and at fast at 11.70 and 31.70 ms, so the
+mean of two periods is 100.0 Hz at both, within 0.06 % (tt) and 0.29 % (fast) of the rate that the run's
+own step and window give, and within 0.01 % and 0.16 % of the 99.99 and 100.16 Hz that vco_step's step and
+window give at the same corners in the CI run of commit 9d1c120 (L2 asks for 1 %). Events fall on clock edges, so a period is a whole number of
+100 us cycles, here 100. Each run took about 78 minutes of wall time (fast with vco_fs at slow beside it:
+`make whole WHOLE_BENCHES=vco_fs WHOLE_CORNERS=slow,fast WHOLE_JOBS=2`).
 
 ## 3 Recovery from a negative signal (vco_recover, row vco_recover)
 
 `make whole WHOLE_BENCHES=vco_recover WHOLE_CORNERS=tt`, work tree of 2026-12-23, kit's model: 0.3 V of
 negative signal walked OUT down to 1.0019 V, just above VLO, and 5 mV of negative signal held it there until
 12 ms; full scale then brought the first event at 24.90 ms, 12.90 ms later, against 20 ms. The run took
-about 60 minutes of wall time. Slow and fast were not run.
+about 60 minutes of wall time. `make whole WHOLE_BENCHES=vco_recover WHOLE_CORNERS=slow,fast WHOLE_JOBS=2`
+then stopped at slow with its step collapsed at 500.2 us, 0.2 us after a clock edge, so slow has no figure.
+The fast run had not finished when this document was written.
 
 ## 4 Whole channel (chain, rows main_tt and main_all) and quiescent current (iq)
 
@@ -74,7 +79,7 @@ CORNER=C` assembles (the target `make standin` runs all three), work tree of 202
 | Corner | Held signal | Rate | Rate expected | Rate error | Cathodic, gap, anodic, Zero (us) | Width error | main figure | CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.918 V | 91.74 Hz | 91.79 Hz | 0.043 % | 499.87, 100.13, 499.87, 999.86 | 0.130 % | 0.130 % (at most 20) | 5863 s |
-| slow | not finished when this document was written | | | | | | | |
+| slow | 0.917 V | 91.74 Hz | 91.75 Hz | 0.004 % | 499.84, 100.16, 499.84, 999.83 | 0.158 % | 0.158 % (at most 20) | 8228 s |
 | fast | 0.914 V | 91.74 Hz | 91.42 Hz | 0.327 % | 499.89, 100.11, 499.89, 999.88 | 0.113 % | 0.327 % (at most 20) | 5909 s |
 
 The rate counts whole clock cycles, 109 of 100 us between the two events, so 91.74 Hz is the nearest rate
