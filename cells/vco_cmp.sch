@@ -122,7 +122,7 @@ C {lab_pin.sym} 1660 600 0 0 {name=l70 lab=NB}
 C {lab_pin.sym} 1700 630 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1700 600 0 1 {name=l72 lab=VSS}
 
-T {---- VHI: output inverters ----} 0 720 0 0 0.4 0.4 {}
+T {---- VHI: output inverter and NOR gate ----} 0 720 0 0 0.4 0.4 {}
 T {Long devices keep the current small while OH2 rests near its trip point in P1.} 0 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 840 0 0 {name=MH12 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l73 lab=VDD}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1660 1320 0 0 {name=l138 lab=PB}
 C {lab_pin.sym} 1700 1350 0 1 {name=l139 lab=ol2}
 C {lab_pin.sym} 1700 1320 0 1 {name=l140 lab=VDD}
 
-T {---- VLO: output inverter ----} 0 1440 0 0 0.4 0.4 {}
+T {---- VLO: output NOR gate ----} 0 1440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=ML12 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l141 lab=lx}
 C {lab_pin.sym} -20 1560 0 0 {name=l142 lab=ol2}

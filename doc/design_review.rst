@@ -16,9 +16,10 @@ R2     fatal     Five-transistor buffer could not raise the      Folded-cascode 
                  follower gate                                                                                                                 mV
 R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.3 and 12.5 mV (tt, slow, fast) against 20 mV,
                                                                  zeroed                                                                        decisions read at the end of P2
-R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover at tt (make whole, work tree of
-                 signal                                                                                                                        2026-12-23): first event 12.9 ms after full scale,
-                                                                                                                                               against 20 ms; slow and fast not run (listed)
+R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover (make whole, work tree of 2026-12-23):
+                 signal                                                                                                                        first event 12.9 ms (tt) and 14.3 ms (fast) after
+                                                                                                                                               full scale, against 20 ms; slow stopped at 500 us
+                                                                                                                                               (listed)
 R5     serious   Inverting down shifter fired a pulse after      Non-inverting lvldn, EVT idles low        seq_tb reset case, lvl_check,       seq_tb met; EVT now leaves the logic directly; chain
                  reset                                                                                     chain                               open
 R6     fatal     Up shifters undefined while VDDD is absent      pwrok clamps every up-shifter output to   powerup at every corner             1.72e-5, 1.99e-5 and 1.52e-5 nC (tt, slow, fast)

@@ -60,7 +60,8 @@ VCO costs 90 to 160 s of CPU a simulated millisecond on the kit's model, so its 
 (`make whole`). On the kit's model, which has no Newton voltage limiting, the chain and iq stop with
 "Timestep too small" once an edge has forced the step below 1e-15 s (note "Whole channel: the time step
 collapses at edges"). Outside CI, on the kit's model, vco_fs gives 100.0 Hz at tt and fast, vco_dark no
-early event at tt, slow and fast, and vco_recover 12.9 ms at tt; vco_fs and vco_recover stop at slow. The document "Whole-VCO and whole-channel
+early event at tt, slow and fast, and vco_recover 12.9 and 14.3 ms at tt and fast; vco_fs and vco_recover
+stop at slow. The document "Whole-VCO and whole-channel
 runs" records each such run, failures too.
 
 ## 2 Stand-in figures

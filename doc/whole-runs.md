@@ -57,7 +57,10 @@ negative signal walked OUT down to 1.0019 V, just above VLO, and 5 mV of negativ
 12 ms; full scale then brought the first event at 24.90 ms, 12.90 ms later, against 20 ms. The run took
 about 60 minutes of wall time. `make whole WHOLE_BENCHES=vco_recover WHOLE_CORNERS=slow,fast WHOLE_JOBS=2`
 then stopped at slow with its step collapsed at 500.2 us, 0.2 us after a clock edge, so slow has no figure.
-The fast run had not finished when this document was written.
+At fast, in the same run, 0.3 V of negative signal walked OUT down to 1.0004 V, and the first event came at
+26.30 ms, 14.30 ms after full scale started, against 20 ms; the fast run took about 70 minutes of wall
+time. A rerun at slow with abstol 1e-10 in the deck was started on 2026-12-23 and had not finished when this
+document was written; that option is not in the committed deck.
 
 ## 4 Whole channel (chain, rows main_tt and main_all) and quiescent current (iq)
 
