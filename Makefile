@@ -155,6 +155,14 @@ standin: $(STANDIN_CORNERS:%=standin-%)
 $(STANDIN_CORNERS:%=standin-%): standin-%: netlists $(OSDI)/.spiceinit
 	$(MAKE) own BENCH=chain CORNER=$*
 
+# ---- Stand-in run in CI --------------------------------------------------------
+# iq at tt on the stand-in, held to the specification's iq row. The kit's
+# model stops this deck at 11 us, so the row's 'tool:' entry stays pending.
+.PHONY: standin-iq
+standin-iq:
+	$(MAKE) own BENCH=iq CORNER=tt
+	$(PYTHON) -m pixel.standin signoff/pixel.limits.toml iq build/own/iq-tt/spec/iq/tt/run.log
+
 # ---- Corner crossings --------------------------------------------------------
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI. Results are kept in doc/crossings.md.
@@ -177,3 +185,22 @@ WHOLE_JOBS    ?= 4
 whole: netlists
 	$(SIGNOFF) sim whole/whole.toml $(WHOLE_BENCHES) --corner $(WHOLE_CORNERS) \
 	  -j $(WHOLE_JOBS) --out build/whole
+
+# ---- Drawn core --------------------------------------------------------------
+# Magic draws vco_core with the kit's device generators; the GDS is not kept.
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := build/layout/vco_core.gds
+
+.PHONY: layout layout-png
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/vco_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/vco_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/vco_core.log)"; exit 1; }
+
+# The picture in doc/ is generated from the GDS by scripts/layout_png.py
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) $(KIT)/libs.tech/klayout/tech/sg13g2.lyp doc/vco_core_layout.png

@@ -107,3 +107,9 @@ C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 1200 470 0 1 {name=lc1a lab=Y}
 C {lab_pin.sym} 1200 530 0 1 {name=lc1b lab=VSS}
 T {150 fF, sets the turn-on ramp whatever the load} 1240 510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -200 0 0 {name=M17 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -230 0 1 {name=l17a lab=QE}
+C {lab_pin.sym} 1220 -200 0 0 {name=l17b lab=VOKB}
+C {lab_pin.sym} 1260 -170 0 1 {name=l17c lab=VSS}
+C {lab_pin.sym} 1260 -200 0 1 {name=l17d lab=VSS}
+T {holds QE while VOK is low, where M5 and M15 are both off} 1300 -190 0 0 0.15 0.15 {}

@@ -34,8 +34,10 @@ R9     serious   Chain and mismatch runs over the CPU budget     Shorter chain, 
                                                                                                                                                the stand-in (5863 s for 28 ms at tt, 8228 s at
                                                                                                                                                slow), so these benches run outside CI (make whole,
                                                                                                                                                make standin)
-R10    minor     One 10 pF MIM above the largest legal MIM area  CINT as two devices                       KLayout DRC of the drawn core       CINT is two MIMs under 5,625 um2 in the schematic;
-                                                                                                                                               core not drawn, DRC not run
+R10    minor     One 10 pF MIM above the largest legal MIM area  CINT as two devices                       KLayout DRC of the drawn core       The drawn core passes the kit's KLayout deck with no
+                                                                                                                                               error, rule MIM.g included: CI1 and CI2 are 3,329
+                                                                                                                                               um2 each and CW 5,127 um2 (signoff run
+                                                                                                                                               signoff/vco_core.toml, work tree of 2026-12-23)
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 
 A second reading added two cases, both entered below with the same columns.
@@ -61,9 +63,11 @@ shifters were rebuilt to it, and the results below are for the rebuilt cells.
 Id     Severity  Failing case                                    Fix                                       Test or run                         Result
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 L1     fatal     CLR set the event latch, so EVTH was high       The logic's clear resets the event        Logic bench clear cases; vco_dark;  Logic bench: 0 failures; vco_dark at tt, slow and
-                 through every reset                             register, WDN and WUP asynchronously      powerup; chain in the dark          fast: EVT at most 59 nV, 2.1 nV and 2.7 uV through
-                                                                                                                                               reset (work tree of 2026-12-23); powerup does not
-                                                                                                                                               hold the VCO yet (listed)
+                 through every reset                             register, WDN and WUP asynchronously      vco_powerup; chain in the dark      fast: EVT at most 59 nV, 2.1 nV and 2.7 uV through
+                                                                                                                                               reset (work tree of 2026-12-23); vco_powerup with
+                                                                                                                                               the drawn core (own row powerup_evt): EVT at most
+                                                                                                                                               14.6, 18.5 and 22.1 mV from the supply ramp through
+                                                                                                                                               reset (tt, slow, fast)
 L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_fs (make whole, work tree of 2026-12-23): 100.0
                  Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            Hz at tt and fast, within 0.06 and 0.29 % of 100.06
                  77                                                                                                                            and 100.29 Hz from each run's own step and window;
@@ -86,8 +90,10 @@ L5     serious   The whole channel did not run at all            Chain starts fr
 L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         72 of 72, worst 0.73 % (slow, 10 uA, sample 5), once
                  cathodic turn-on                                switches take a delayed copy of CATH and                                      the up shifters lost their floating pull-up node
                                                                  ANOD                                                                          (N2); 71 of 72 before
-L7     minor     VCO schematics written by a program as rows of  Schematic writer retired; the .sch files  Review by reading                   Writer removed; vco_core and vco_cmp are hand-edited
-                 devices                                         are the sources                                                               first cuts with net labels, topology drawing listed
+L7     minor     VCO schematics written by a program as rows of  Schematic writer retired; the .sch files  Netlists compared line by line      Writer removed; vco_core and vco_cmp redrawn with
+                 devices                                         are the sources                           before and after the redraw         their pairs, mirrors, cascodes and each switch
+                                                                                                                                               beside its capacitor; both netlists unchanged,
+                                                                                                                                               device for device
 L8     minor     CI took 35.5 min, 33 of them the stand-in       The stand-in leaves CI; the whole-VCO     Wall time of .ci/run on a clean     see the README's run-time section
                                                                  benches run as make whole                 clone
 L9     fatal     Both steps of CW's outer plate on the node      Exactly one plate step on the node per    vco_step both signed windows        -1001.4/+999.4, -1001.1/+999.7 and -1001.8/+999.1 mV
@@ -99,11 +105,16 @@ L11    minor     A clear that only masked the event latch re-    The clear reset
 L12    fatal     SMP seen only at CLK edges: about 60 % of 20    SMP caught on its own falling edge, then  Logic bench sweep of SMP's phase    Each step releases CLR exactly once; the planted
                  us pulses missed and CLR never released         two flops on CLK                          in 5 us steps                       fault sample_on_clock is caught
 L13    serious   PMOS switches on active-low outputs tied VDD    No active-low control leaves the logic;   vco_fs excursion at each edge;      vco_core is all NMOS; vco_cmp's three inverters
-                 to OUT at each edge                             PMOS gates through VDD inverters beside   powerup with VDDD late              counted in lvl_gap; powerup with the VCO not built
-                                                                 them                                                                          (listed)
+                 to OUT at each edge                             PMOS gates through VDD inverters beside   vco_powerup with VDDD late          counted in lvl_gap; vco_powerup (own rows
+                                                                 them                                                                          powerup_out and powerup_sum): OUT and the summing
+                                                                                                                                               node within 0.087, 0.081 and 0.100 mV of VDARK while
+                                                                                                                                               VDDD is late (tt, slow, fast)
 L14    serious   The VOK clamp opened every switch, so           Clamp-high shifters for CLR, P1, P1E,     Operating points converge without   vco_fs and vco_dark start with VOK low and converge
                  integrator nodes floated at power-up            Q1, Q1E, WIR and WOR                      fallback, OUT at its cleared level  by gmin stepping; the chain converges at its
-                                                                                                                                               operating point
+                                                                                                                                               operating point; vco_powerup converges at VDD = 0
+                                                                                                                                               and holds OUT at its cleared level until VOK rises
+                                                                                                                                               at every corner; QE of lvlup and lvlupl now has a DC
+                                                                                                                                               path (M17)
 L15    minor     Shifter ratio of 1.5 gave a 4 ns gap and        Pull-down to PMOS ratio of 8.0 at slow,   lvl_gap at every corner             Least gap 41.8, 57.3 and 32.5 ns (tt, slow, fast)
                  overlapping CS switches                         0 C, 1.08 and 3.6 V                                                           against 20 ns; ratio 8.0 at slow
 L16    serious   The comparators took about 4.4 fC a cycle from  Comparators without latches, and 1 pF     vco_step_cmp against vco_step       Full-scale step 10.013, 9.991 and 10.034 mV with the
@@ -111,7 +122,7 @@ L16    serious   The comparators took about 4.4 fC a cycle from  Comparators wit
                                                                                                                                                without (tt, slow, fast)
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 
-The work on those findings met seven more faults, entered below.
+The work on those findings met eleven more faults, entered below.
 
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 Id     Severity  Failing case                                    Fix                                       Test or run                         Result
@@ -144,4 +155,21 @@ N7     serious   The chain and iq stopped with the step below    abstol 1e-10 in
                  not both be met                                                                                                               slow and fast (0.13, 0.16 and 0.33 %) and iq to
                                                                                                                                                12.35 uA at tt; 'tool:' rows for main_tt, main_all
                                                                                                                                                and iq
+N8     serious   The first drawn core gave a step nonlinearity   Tracks reordered so that VIN and SUM are  vco_step on the extracted core at   0.022, 0.037 and 0.025 % against 0.5 % (note "Drawn
+                 of 0.23 to 0.26 %: the VIN and SUM tracks ran   apart                                     tt, slow and fast                   core: VIN coupled into the summing node")
+                 side by side (0.44 fF), so each move of VIN
+                 put charge on CINT
+N9     serious   The first common-centroid sampling array ran    Top-plate leads in the outer gaps on      vco_step range_ratio and            range_ratio 2.004 and full-scale steps of 10.24 to
+                 both plate leads of each unit in one gap, 10    TopMetal1, bottom-plate leads in the      full-scale step on the extracted    10.36 mV (tt, slow, fast); 1.1 to 1.5 fF across each
+                 fF across CS1 and CS2: range_ratio 2.15 to      middle gap on Metal5                      core                                capacitor
+                 2.18 and a 13 mV step on the extracted core,
+                 while step_nonlin passed
+N10    minor     The kit's MOS generator with no top gate        Rings held 0.9 um from the device core    KLayout DRC of the drawn core       No error (note "Drawn core: tap rings too near the
+                 contact drew its tap rings within 0.40 um of                                                                                  gates")
+                 the gate ends (76 pSD markers)
+N11    minor     The whole VCO's power-up stopped on the kit's   VDDD rises in 1 us and the bias starts    vco_powerup at tt, slow and fast;   Runs at every corner on the kit's model; the 20 us
+                 model: with VDDD rising in 20 us as VOK's       once VDD is up; the 20 us ramp is listed  the 20 us ramp on the stand-in      ramp runs on the stand-in with the same figures
+                 detector switched (234.9 us), and with the                                                                                    (listed as vco_powerup_ramp)
+                 bench's bias sources ramping with VDD (PB at
+                 -0.35 V, 3 us)
 =====  ========  ==============================================  ========================================  ==================================  ====================================================

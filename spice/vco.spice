@@ -44,8 +44,9 @@ xcore VDD VSS VIN VDARK OUT SUM SUM P1 P2 P1E P2E Q1 Q2 Q1E Q2E WIR WIN WOR WOS
 xcmp VDD VSS OUT VDARK P1 P1E P2 PB NB HI LO vco_cmp
 
 * ---- Wire loads --------------------------------------------------------------------
+* Between the cells only: the summing node and every net inside the core come
+* from the drawn core's extraction.
 xwout OUT VSS cparasitic c=20f
-xwsum SUM VSS cparasitic c=5f
 xwp1  P1  VSS cparasitic c=10f
 xwp2  P2  VSS cparasitic c=10f
 xwp1e P1E VSS cparasitic c=10f

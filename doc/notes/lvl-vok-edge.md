@@ -92,3 +92,10 @@ Form B is now in the cells, because it removes the node that went to -27.7 V and
 Its series node QE still floats while VOK is low and A is low, so the operating point reaches it only
 through gmin. Form C was not kept. The next steps are form C drawn and checked against the gaps, a DC
 path for QE, and a load and two separate input thresholds on the logic's input nets.
+
+## 5 DC path for QE
+
+M17 (0.5 um by 0.45 um, gate VOKB) now ties QE to VSS in `lvlup` and `lvlupl` while VOK is low, where M5
+and M15 are both off. It is off once VOK is high. With it, `lvl_gap`, `lvl_check` and `powerup` at tt gave
+41.8 ns, 146 ns for the rise and 1.72e-5 nC, as before (`signoff sim`, work tree of 2026-12-23).
+
