@@ -70,6 +70,13 @@ seq_tb: $(LOGIC_BENCHES)
 	done; \
 	echo "failures = $$failures"; echo "reset_unknown = $$unknown"
 
+# ---- Logic through the stock flow ---------------------------------------------
+# Both logic blocks through OpenROAD-flow-scripts at the slow and fast corners,
+# in build/flow; the same script is the bench seq_flow
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # ---- Sequencer as kit cells ----------------------------------------------------
 # Synthesis to the kit's cells at the typical Liberty corner, written as a
 # SPICE netlist so the sequencer runs as transistors in the chain

@@ -64,7 +64,20 @@ early event at tt, slow and fast, and vco_recover 12.9 and 14.3 ms at tt and fas
 stop at slow. The document "Whole-VCO and whole-channel
 runs" records each such run, failures too.
 
-## 2 Stand-in figures
+## 2 Drawn core
+
+vco_core is drawn by `layout/vco_core.tcl`, one Magic script with the kit's device generators (`make
+layout`), and signed off alone by `signoff run signoff/vco_core.toml`: no error in the kit's KLayout deck, an
+LVS match, and step_nonlin on the extracted core at tt, slow and fast. CS1 and CS2 are two 25 fF units each in
+a common centroid inside a ring of twelve dummies, CI1 and CI2 stand mirrored about CW, and the OTA's input
+pair is interdigitated. `signoff/pixel.toml` takes the same layout, so every bench that holds vco_core
+simulates its extracted netlist (capacitance only). The document "Drawn VCO core" describes the floorplan.
+
+![vco_core layout](doc/vco_core_layout.png)
+
+The picture is generated from the GDS by `scripts/layout_png.py` (`make layout-png`).
+
+## 3 Stand-in figures
 
 These are stand-in figures, not sign-off figures: the whole channel on a copy of the kit's PSP 103 with
 Newton voltage limiting (`models/psp103-limiting.patch`, built from the kit's own source), outside signoff.
@@ -80,11 +93,13 @@ to its end.
 | fast | 0.914 V | 91.74 Hz (91.42 Hz) | 499.89, 100.11, 499.89, 999.88 | 0.327 % | 5909 s |
 
 The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 627 s of CPU).
+CI runs this iq deck on the stand-in at tt beside the sign-off (`make standin-iq`) and fails if the figure is
+missing or above the specification's 16 uA.
 The logic's gates are XSPICE, so only its port buffers draw from VDDD (7.5 nA). The document "Whole-VCO and
 whole-channel runs" gives the kit-model runs of the same decks, which stop at 550 us (tt), 2.04 ms (slow)
 and 250 us (fast).
 
-## 3 Commands
+## 4 Commands
 
 Everything that CI runs (build, tests and sign-off) runs with:
 
@@ -96,11 +111,14 @@ The test command is `make test` (the Python tests). One bench at one corner runs
 | Command | What it runs | Record |
 |---|---|---|
 | `make whole` | vco_fs, vco_dark, vco_recover and chain on the kit's model | "Whole-VCO and whole-channel runs" |
-| `make -j3 standin` | the chain on the stand-in model at tt, slow and fast | section 2 above |
+| `make -j3 standin` | the chain on the stand-in model at tt, slow and fast | section 3 above |
+| `make standin-iq` | iq on the stand-in model at tt, also run by CI | section 3 above |
+| `make layout`, `make layout-png` | the drawn core's GDS and its picture | section 2 above |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | "Corner crossings" |
 | `make seq_tb` | the logic's self-checking Icarus benches | printed counts |
+| `make flow` | the logic through the kit's stock OpenROAD flow, as the bench seq_flow does | printed slack and violations |
 
-## 4 Run time
+## 5 Run time
 
 CPU time is ngspice's own analysis time on one thread, or wall time on one core where ngspice printed
 none.
@@ -120,10 +138,11 @@ cores, with three long ngspice runs of this section beside it. Its sign-off took
 rows and 47 s for the planted faults. The iq bench stops at 11 us on the kit's model, so CI runs no long
 transient.
 
-## 5 Tools
+## 6 Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, xschem,
-Yosys, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` gives the
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, OpenVAF (for
+the stand-in model), xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout and the IHP SG13G2 kit under
+`PDK_ROOT`. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending
 list.
 
