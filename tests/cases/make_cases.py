@@ -73,3 +73,32 @@ chain_trace("chain_90hz.txt", 0.9)
 chain_trace("chain_half_signal.txt", 0.45)
 chain_trace("chain_short_anod.txt", 0.9, anodic_us=400.0)
 chain_trace("chain_one_event.txt", 0.9, events=(12e-3,))
+
+
+# ---- Error model parameter sets ------------------------------------------------
+# An ideal set (exact capacitors, an OTA of 400 dB, no injection and no front-end
+# error) and sets that each carry one known error. Names follow pixel.model.
+def model_case(name, changes=(), drop=(), garble=()):
+    import sys
+    sys.path.insert(0, str(HERE.parent.parent))
+    from pixel import model
+
+    values = {key: 0.0 for key in model.parameter_names()}
+    values.update(cs_on_100_ff=100.0, cs_on_50_ff=50.0, cw_pf=7.7, cint_pf=10.0, ota_gain_db=400.0)
+    values.update(dict(changes))
+    with open(HERE / name, "w") as handle:
+        handle.write("# error model parameters, written by make_cases.py\n")
+        for key, value in values.items():
+            if key in drop:
+                continue
+            text = "7.7.1" if key in garble else f"{value:.9g}"
+            handle.write(f"{key} = {text}\n")
+
+
+model_case("model_ideal.txt")
+model_case("model_bow_up.txt", {"pedestal_mv_s550": -7.0})
+model_case("model_bow_down.txt", {"pedestal_mv_s550": 7.0})
+model_case("model_ota_40db.txt", {"ota_gain_db": 40.0})
+model_case("model_dead_zone.txt", {"q_inject_50_fc": -0.05})
+model_case("model_missing.txt", drop=("q_window_fc",))
+model_case("model_garbled.txt", garble=("cw_pf",))
