@@ -193,6 +193,17 @@ whole: netlists
 	$(SIGNOFF) sim whole/whole.toml $(WHOLE_BENCHES) --corner $(WHOLE_CORNERS) \
 	  -j $(WHOLE_JOBS) --out build/whole
 
+# ---- Datasheet plots ------------------------------------------------------------
+# Rate against signal from the model bench and one pulse from drv_balance, both
+# at tt; the PNGs in doc/figures are generated here
+.PHONY: plots
+plots: netlists layout
+	$(SIGNOFF) sim signoff/pixel.toml model drv_balance --corner tt --samples 0 -j 2 --out build/plots
+	@mkdir -p doc/figures
+	$(PYTHON) scripts/plots.py rate doc/figures/rate.png build/plots/spec/model/tt/command.log
+	$(PYTHON) scripts/plots.py pulse doc/figures/pulse.png \
+	  build/plots/spec/drv_balance/tt_isel_0/balance.txt build/plots/spec/drv_balance/tt_isel_1/balance.txt
+
 # ---- Drawn core --------------------------------------------------------------
 # Magic draws vco_core with the kit's device generators; the GDS is not kept.
 PYTHON_EXE ?= $(PYTHON)

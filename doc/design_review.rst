@@ -11,14 +11,16 @@ Id     Severity  Failing case                                    Fix            
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 R1     fatal     Integrator stepped down, so OUT never reached   CS on VDARK in P1 and VIN in P2; CW to    vco_step signed step and window     +10.01 mV a cycle at full scale and windows of
                  VHI (0 Hz)                                      VSS in P1                                                                     -1001.4 and +999.4 mV at tt (vco_step at tt, slow
-                                                                                                                                               and fast); fs_100 open
+                                                                                                                                               and fast); fs_100 met at tt and fast outside CI,
+                                                                                                                                               slow listed
 R2     fatal     Five-transistor buffer could not raise the      Folded-cascode OTA                        buf_dc at every corner              0.27, 0.18 and 0.41 mV (tt, slow, fast) against 10
                  follower gate                                                                                                                 mV
 R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.3 and 12.5 mV (tt, slow, fast) against 20 mV,
                                                                  zeroed                                                                        decisions read at the end of P2
-R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover (make whole, work tree of 2026-12-23):
-                 signal                                                                                                                        first event 12.9 ms (tt) and 14.3 ms (fast) after
-                                                                                                                                               full scale, against 20 ms; slow stopped at 500 us
+R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover (make whole): first event 12.9 ms (tt)
+                 signal                                                                                                                        and 14.3 ms (fast) after full scale on the schematic
+                                                                                                                                               core, and 11.5 ms at slow with abstol 1e-10 (note on
+                                                                                                                                               the slow stops), against 20 ms; runs outside CI
                                                                                                                                                (listed)
 R5     serious   Inverting down shifter fired a pulse after      Non-inverting lvldn, EVT idles low        seq_tb reset case, lvl_check,       seq_tb met; EVT now leaves the logic directly; chain
                  reset                                                                                     chain                               open
@@ -68,16 +70,21 @@ L1     fatal     CLR set the event latch, so EVTH was high       The logic's cle
                                                                                                                                                the drawn core (own row powerup_evt): EVT at most
                                                                                                                                                14.6, 18.5 and 22.1 mV from the supply ramp through
                                                                                                                                                reset (tt, slow, fast)
-L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_fs (make whole, work tree of 2026-12-23): 100.0
-                 Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            Hz at tt and fast, within 0.06 and 0.29 % of 100.06
-                 77                                                                                                                            and 100.29 Hz from each run's own step and window;
-                                                                                                                                               slow stopped at 9.2 ms (listed)
-L3     serious   The window kicked the summing node 0.99 V and   Outer plate ramped by a 0.5 uA            vco_fs at slow: highest OUT,        vco_step: summing node within 74, 76 and 74 mV of
-                 OUT to 3.28 V                                   bias-mirrored current, one step on the    summing node excursion              VDARK (tt, slow, fast) and at most 77 mV at the
-                                                                 node per window                                                               crossings; vco_fs: OUT at most 2.342 V (tt) and
-                                                                                                                                               2.491 V (fast), summing node within 79 and 81 mV;
-                                                                                                                                               vco_fs at slow stopped at 9.2 ms, before its first
-                                                                                                                                               window (listed)
+L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_fs (make whole) on the drawn core: 103.09 and
+                 Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            103.63 Hz at tt and fast, within 0.04 and 0.01 % of
+                 77                                                                                                                            the rate from each run's own step and window and
+                                                                                                                                               within 0.13 and 0.08 % of the model bench's
+                                                                                                                                               transistor figures; on the schematic core 100.0 Hz
+                                                                                                                                               at tt and fast; slow stopped in three recorded
+                                                                                                                                               attempts (listed, 'tool:'), 100.0 Hz on the stand-in
+L3     serious   The window kicked the summing node 0.99 V and   Outer plate ramped by a 0.5 uA            vco_fs at slow: highest OUT,        vco_step on the drawn core: summing node within 73,
+                 OUT to 3.28 V                                   bias-mirrored current, one step on the    summing node excursion              76 and 74 mV of VDARK (tt, slow, fast), and at most
+                                                                 node per window                                                               99, 112 and 95 mV over 16 mismatch samples; vco_fs
+                                                                                                                                               on the drawn core: OUT at most 2.334 V (tt) and
+                                                                                                                                               2.486 V (fast), summing node within 76 and 78 mV; at
+                                                                                                                                               slow (attempt 2, schematic core, before its stop at
+                                                                                                                                               20.8 ms): OUT at most 2.188 V, summing node within
+                                                                                                                                               75 mV
 L4     serious   Global gear and reltol 1e-4 failed the VCO's    Options per bench with the reason beside  signoff notes no transient          No fallback in the sign-off run of this change; the
                  operating point; benches took the transient     them; VCO benches start from the          fallback                            global option is gone
                  fallback                                        shifters' clamped reset state

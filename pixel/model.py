@@ -531,7 +531,18 @@ def simulate_core(bench, capacitors):
         "fs100_transistor_hz": F_CLK * figures["step_100_s1000_mv"] / abs(window),
         "fs50_transistor_hz": F_CLK * figures["step_50_s1000_mv"] / abs(window),
     }
-    return result, transistor
+    return result, transistor, {
+        f"transistor_{span}_s{level}_hz": F_CLK * figures[f"step_{span}_s{level}_mv"] / abs(window)
+        for span in RANGES for level in LEVELS_MV}
+
+
+def curve(model, points):
+    """Rate against signal in both ranges, model beside the core's own steps."""
+    values = dict(points)
+    for span in RANGES:
+        for level in LEVELS_MV:
+            values[f"model_{span}_s{level}_hz"] = float(model.rate(level * 1e-3, span))
+    return values
 
 
 # ---- Front end ---------------------------------------------------------------
@@ -683,7 +694,7 @@ def simulate(folder, header, netlist):
     bench = Bench(folder, header, netlist)
     capacitors = simulate_capacitors(bench)
     ota = simulate_ota(bench)
-    core, transistor = simulate_core(bench, capacitors)
+    core, transistor, points = simulate_core(bench, capacitors)
     front_end = simulate_front_end(bench)
     parameters = {**capacitors, "ota_gain_db": ota["ota_gain_db"], **core, **front_end}
     model, figures = evaluate(parameters)
@@ -694,7 +705,7 @@ def simulate(folder, header, netlist):
                                      / transistor["fs100_transistor_hz"] - 1)
     extra = {key: value for key, value in ota.items() if key != "ota_gain_db"}
     return parameters, extra, transistor, noise, error_budget(model, 100), \
-        error_budget(model, 50), figures
+        error_budget(model, 50), curve(model, points), figures
 
 
 def show(group, values):
@@ -717,7 +728,7 @@ def main(argv=None):
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not (folder and header and netlist):
             raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        parameters, ota, transistor, noise, budget100, budget50, figures = \
+        parameters, ota, transistor, noise, budget100, budget50, rates, figures = \
             simulate(folder, header, netlist)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -728,6 +739,7 @@ def main(argv=None):
     show("noise: estimates from .noise, not a periodic noise analysis", noise)
     show("error budget at full scale, 100 Hz range (model)", budget100)
     show("error budget at full scale, 50 Hz range (model)", budget50)
+    show("rate against signal: model, and transistors from the core's steps", rates)
     show("model figures", figures)
     return 0
 

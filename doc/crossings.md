@@ -76,3 +76,23 @@ after 742ac89 carries (HI and LO held low in P1E, the logic's bridges following 
 The VCO met every row at every crossing. The summing node stayed within 77.2 mV of VDARK, against the 0.1 V
 of the architecture. The whole VCO and the chain are not run at the crossings; they don't yet run to their
 end at the sign-off corners under sign-off.
+
+### 3.1 The drawn core
+
+Once vco_core was drawn, `signoff/vco.toml` carried its layout key, so the same configuration simulates the
+extracted core (capacitance only). vco_step and int_pm were run again on 2026-12-23 on the work tree of
+commit e828aa2:
+
+    make crossings CROSSING_BENCHES="vco_step int_pm"
+
+| Block       | Bench       | Figure (unit)                       | Limit       | ss_cold | ff_hot_low | ss_bcs  | ff_wcs  | Status |
+|-------------|-------------|-------------------------------------|-------------|---------|------------|---------|---------|--------|
+| vco_core    | vco_step    | range_ratio                         | 1.94 to 2.06 | 2.0044 | 2.0049     | 2.0046  | 2.0037  | met    |
+| vco_core    | vco_step    | nonlin_pct (%)                      | at most 0.5 | 0.0368  | 0.0290     | 0.0204  | 0.0140  | met    |
+| vco_core    | vco_step    | full-scale step step_mv_fs (mV)     | no row      | 10.290  | 10.353     | 10.351  | 10.250  |        |
+| vco_core    | vco_step    | windows window_mv, window_up_mv (mV) | no row     | -999.7, +998.4 | -999.8, +998.1 | -999.7, +998.2 | -1000.2, +998.3 | |
+| vco_core    | vco_step    | summing node excursion sum_exc_mv (mV) | no row   | 76.3    | 74.6       | 76.8    | 73.5    |        |
+| vco_core    | int_pm      | phase margin pm_deg (deg)           | at least 55 | 89.36   | 89.02      | 89.32   | 89.14   | met    |
+
+The extracted core met every row at every crossing. Its full-scale step is about 3 % above the schematic's,
+because the sampling array's wiring adds about 3 fF to CS,on.

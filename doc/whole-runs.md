@@ -50,6 +50,26 @@ window give at the same corners in the CI run of commit 9d1c120 (L2 asks for 1 %
 100 us cycles, here 100. Each run took about 78 minutes of wall time (fast with vco_fs at slow beside it:
 `make whole WHOLE_BENCHES=vco_fs WHOLE_CORNERS=slow,fast WHOLE_JOBS=2`).
 
+The same bench on the drawn core (extracted, capacitance only), `signoff sim whole/whole.toml vco_fs
+--corner tt,fast -j 2` from a copy of the work tree of 2026-12-23 with the layout key, kit's model, deck
+options unchanged:
+
+| Corner | f_hz | Rate from the run's step and window | Step | Window | Highest OUT | Summing node excursion | Result |
+|---|---|---|---|---|---|---|---|
+| tt | 103.09 | 103.05 Hz | 10.292 mV | -998.7 mV | 2.334 V | 76.4 mV | met (80 to 120 Hz) |
+| fast | 103.63 | 103.64 Hz | 10.349 mV | -998.6 mV | 2.486 V | 77.8 mV | met (80 to 120 Hz) |
+
+The rate is 3 % above the schematic's, as the model bench finds: the extracted wiring adds about 3 fF to
+CS,on. The mean of two periods is within 0.04 % (tt) and 0.01 % (fast) of the rate from the run's own step
+and window, and within 0.13 % and 0.08 % of the model bench's transistor figures (102.96 and 103.55 Hz).
+Each run took about 112 minutes of wall time on a loaded machine.
+
+At slow, three recorded attempts on the kit's model stopped before the third event (note "Whole VCO at
+slow: the step collapses in vco_fs and vco_recover"): at 9.20 ms with the deck's options, at 20.80 ms with
+abstol 1e-10, and at 21.70 ms with abstol 1e-10 and gear. The stand-in model ran the deck with abstol
+1e-10 to its end at slow and gave 100.0 Hz on the schematic core (stand-in figure), with OUT at most
+2.188 V and the summing node within 75.3 mV of VDARK.
+
 ## 3 Recovery from a negative signal (vco_recover, row vco_recover)
 
 `make whole WHOLE_BENCHES=vco_recover WHOLE_CORNERS=tt`, work tree of 2026-12-23, kit's model: 0.3 V of
@@ -59,8 +79,11 @@ about 60 minutes of wall time. `make whole WHOLE_BENCHES=vco_recover WHOLE_CORNE
 then stopped at slow with its step collapsed at 500.2 us, 0.2 us after a clock edge, so slow has no figure.
 At fast, in the same run, 0.3 V of negative signal walked OUT down to 1.0004 V, and the first event came at
 26.30 ms, 14.30 ms after full scale started, against 20 ms; the fast run took about 70 minutes of wall
-time. A rerun at slow with abstol 1e-10 in the deck was started on 2026-12-23 and had not finished when this
-document was written; that option is not in the committed deck.
+time. A rerun at slow with abstol 1e-10 in the deck (schematic core) ran to its end: 0.3 V of negative signal
+walked OUT down to 1.0028 V, and the first event came 11.50 ms after full scale started, against 20 ms.
+The same option then stopped the bench at tt, at 1.90 ms on the schematic core and at 200 us on the drawn
+core, and at fast at 300 us on the drawn core, so the committed deck keeps its options and the slow
+figure is recorded as the note's attempt 2.
 
 ## 4 Whole channel (chain, rows main_tt and main_all) and quiescent current (iq)
 

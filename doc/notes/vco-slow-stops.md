@@ -22,6 +22,10 @@ work tree with only the deck's `.option` line changed, run on 2026-12-23. The sc
 | vco_recover | 1 | none | stops at 500.2 us |
 | vco_recover | 2 | abstol 1e-10 | runs to its end: first event 11.50 ms after full scale, OUT held at 1.0028 V |
 
+abstol 1e-10 was then tried at tt and fast. It stopped vco_recover at tt at 1.90 ms on the schematic core
+and at 200 us on the drawn core, and at fast at 300 us on the drawn core, where the deck's own options ran
+to the end at both corners on the schematic core.
+
 Attempt 2 of vco_fs printed, from the data before its stop, the slow corner's headroom across its first
 window: OUT at most 2.188 V (VDD 3.0 V), and the summing node within 60 mV above and 75 mV below VDARK.
 
@@ -32,7 +36,7 @@ and the summing node within 75.3 mV of VDARK. These are stand-in figures.
 
 ## 3 Fix
 
-abstol 1e-10 is now in the vco_recover deck, with its reason, and vco_recover runs at every corner. vco_fs
-keeps its options, since neither abstol nor gear carried it past its third event at slow on the kit's
+The vco_recover deck keeps its options, since abstol 1e-10 stops it at tt and fast, and its slow figure is
+attempt 2's. vco_fs also keeps its options, since neither abstol nor gear carried it past its third event at slow on the kit's
 model. After three recorded attempts its slow figure stays pending with a 'tool:' reason, and the stand-in
 figure stands beside it.
