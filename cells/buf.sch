@@ -11,7 +11,19 @@ C {ipin.sym} -200 -140 0 0 {name=p3 lab=INP}
 C {opin.sym} -200 -110 0 0 {name=p4 lab=OUT}
 C {ipin.sym} -200 -80 0 0 {name=p5 lab=PB}
 C {ipin.sym} -200 -50 0 0 {name=p6 lab=NB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
+
+T {---- Folded-cascode OTA, PMOS pair ----} 400 20 0 0 0.3 0.3 {}
+T {The pair's 0.5 uA per side folds into sinks of 0.75 uA, so 0.25 uA runs in each cascode.} 400 55 0 0 0.15 0.15 {}
+N 100 120 500 120 {}
+N 500 120 1060 120 {}
+N 1060 120 1680 120 {}
+C {lab_wire.sym} 780 120 0 0 {name=l1 lab=VDD}
+N 100 760 500 760 {}
+N 500 760 1060 760 {}
+N 1060 760 1240 760 {}
+N 1240 760 1680 760 {}
+C {lab_wire.sym} 780 760 0 0 {name=l2 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 300 0 0 {name=M1
 l=2u
 w=2u
 ng=2
@@ -19,12 +31,19 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
-T {two units, 1 uA tail} -60 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=M2
+N 780 270 780 250 {}
+C {lab_pin.sym} 780 250 0 0 {name=l3 lab=VDD}
+N 740 300 710 300 {}
+C {lab_pin.sym} 710 300 0 0 {name=l4 lab=PB}
+N 780 300 830 300 {}
+C {lab_pin.sym} 830 300 0 1 {name=l5 lab=VDD}
+N 780 330 780 360 {}
+N 680 360 710 360 {}
+N 710 360 780 360 {}
+N 780 360 850 360 {}
+N 850 360 880 360 {}
+C {lab_wire.sym} 760 360 0 0 {name=l6 lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 410 0 0 {name=M2
 l=1u
 w=4u
 ng=1
@@ -32,12 +51,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 -30 0 0 {name=l5 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 260 30 0 0 {name=l7 sig_type=std_logic lab=FOLDL}
-C {lab_pin.sym} 260 0 2 0 {name=l8 sig_type=std_logic lab=TAIL}
-T {wide for gm, well on source} 180 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=M3
+N 680 360 680 380 {}
+N 640 410 610 410 {}
+C {lab_pin.sym} 610 410 0 0 {name=l7 lab=INP}
+N 680 410 710 410 {}
+N 710 410 710 360 {}
+N 680 440 680 590 {}
+N 500 590 680 590 {}
+C {lab_wire.sym} 620 590 0 0 {name=l8 lab=FOLDL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 410 0 1 {name=M3
 l=1u
 w=4u
 ng=1
@@ -45,12 +67,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 -30 0 0 {name=l9 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 460 0 0 0 {name=l10 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 500 30 0 0 {name=l11 sig_type=std_logic lab=FOLDR}
-C {lab_pin.sym} 500 0 2 0 {name=l12 sig_type=std_logic lab=TAIL}
-T {matches M2} 420 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=M4
+N 880 360 880 380 {}
+N 920 410 950 410 {}
+C {lab_pin.sym} 950 410 0 1 {name=l9 lab=OUT}
+N 880 410 850 410 {}
+N 850 410 850 360 {}
+N 880 440 880 590 {}
+N 880 590 1060 590 {}
+C {lab_wire.sym} 1000 590 0 0 {name=l10 lab=FOLDR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 1 {name=M4
 l=2u
 w=0.75u
 ng=1
@@ -58,12 +83,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 -30 0 0 {name=l13 sig_type=std_logic lab=FOLDL}
-C {lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 740 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {0.75 uA, leaves 0.25 uA to fold} 660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=M5
+N 500 630 500 590 {}
+N 500 690 500 760 {}
+N 500 660 450 660 {}
+C {lab_pin.sym} 450 660 0 0 {name=l11 lab=VSS}
+N 540 660 1020 660 {}
+C {lab_wire.sym} 800 660 0 0 {name=l12 lab=NB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 660 0 0 {name=M5
 l=2u
 w=0.75u
 ng=1
@@ -71,12 +97,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 -30 0 0 {name=l17 sig_type=std_logic lab=FOLDR}
-C {lab_pin.sym} 940 0 0 0 {name=l18 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 980 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 0 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {matches M4} 900 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M6
+N 1060 630 1060 590 {}
+N 1060 690 1060 760 {}
+N 1060 660 1110 660 {}
+C {lab_pin.sym} 1110 660 0 1 {name=l13 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 520 0 0 {name=M6
 l=1u
 w=1u
 ng=1
@@ -84,12 +109,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 0 {name=l21 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=CASC}
-C {lab_pin.sym} 1220 30 0 0 {name=l23 sig_type=std_logic lab=FOLDL}
-C {lab_pin.sym} 1220 0 2 0 {name=l24 sig_type=std_logic lab=VSS}
-T {cascode} 1140 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M7
+N 500 550 500 590 {}
+N 500 520 550 520 {}
+C {lab_pin.sym} 550 520 0 1 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 520 0 1 {name=M7
 l=1u
 w=1u
 ng=1
@@ -97,12 +120,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1460 -30 0 0 {name=l25 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1420 0 0 0 {name=l26 sig_type=std_logic lab=CASC}
-C {lab_pin.sym} 1460 30 0 0 {name=l27 sig_type=std_logic lab=FOLDR}
-C {lab_pin.sym} 1460 0 2 0 {name=l28 sig_type=std_logic lab=VSS}
-T {cascode} 1380 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=M8
+N 1060 550 1060 590 {}
+N 1060 520 1010 520 {}
+C {lab_pin.sym} 1010 520 0 0 {name=l15 lab=VSS}
+N 1100 520 1140 520 {}
+C {lab_pin.sym} 1140 520 0 1 {name=l16 lab=CASC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 1 {name=M8
 l=2u
 w=1u
 ng=1
@@ -110,12 +133,16 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 -30 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1660 0 0 0 {name=l30 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 1700 30 0 0 {name=l31 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 1700 0 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {mirror diode} 1620 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=M9
+N 500 170 500 120 {}
+N 500 200 450 200 {}
+C {lab_pin.sym} 450 200 0 0 {name=l17 lab=VDD}
+N 500 230 500 260 {}
+N 500 260 500 490 {}
+N 540 200 540 260 {}
+N 540 260 500 260 {}
+N 540 200 1020 200 {}
+C {lab_wire.sym} 800 200 0 0 {name=l18 lab=MIRROR}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=M9
 l=2u
 w=1u
 ng=1
@@ -123,12 +150,17 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1940 -30 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1900 0 0 0 {name=l34 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 1940 30 0 0 {name=l35 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1940 0 2 0 {name=l36 sig_type=std_logic lab=VDD}
-T {uncascoded, so GATE reaches 2.5 V at VDD = 3.0 V} 1860 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=M10
+N 1060 170 1060 120 {}
+N 1060 200 1110 200 {}
+C {lab_pin.sym} 1110 200 0 1 {name=l19 lab=VDD}
+N 1060 230 1060 300 {}
+N 1060 300 1060 490 {}
+T {M1 is two units, a 1 uA tail. M2 and M3 are wide for gm, each with its well on its source.
+M4 and M5 leave 0.25 uA to fold. M6 and M7 are the cascodes, M8 the mirror diode.
+M9 has no cascode, so GATE reaches 2.5 V at VDD = 3.0 V.} 400 800 0 0 0.15 0.15 {}
+
+T {---- Cascode bias ----} 0 20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 200 0 0 {name=M10
 l=2u
 w=1u
 ng=1
@@ -136,12 +168,17 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 -30 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2140 0 0 0 {name=l38 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 2180 30 0 0 {name=l39 sig_type=std_logic lab=CASC}
-C {lab_pin.sym} 2180 0 2 0 {name=l40 sig_type=std_logic lab=VDD}
-T {unit, 0.5 uA cascode bias} 2100 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M11
+N 100 170 100 120 {}
+N 60 200 30 200 {}
+C {lab_pin.sym} 30 200 0 0 {name=l20 lab=PB}
+N 100 200 150 200 {}
+C {lab_pin.sym} 150 200 0 1 {name=l21 lab=VDD}
+N 100 230 100 520 {}
+N 100 520 100 600 {}
+N 100 600 100 630 {}
+C {lab_wire.sym} 100 400 0 0 {name=l22 lab=CASC}
+N 100 520 460 520 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 660 0 0 {name=M11
 l=6u
 w=0.5u
 ng=1
@@ -149,12 +186,19 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -30 0 0 {name=l41 sig_type=std_logic lab=CASC}
-C {lab_pin.sym} 2380 0 0 0 {name=l42 sig_type=std_logic lab=CASC}
-C {lab_pin.sym} 2420 30 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 0 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {long diode puts the fold nodes near 0.33 V} 2340 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2640 0 0 0 {name=M12
+N 60 660 60 600 {}
+N 60 600 100 600 {}
+N 100 690 100 760 {}
+N 100 660 150 660 {}
+C {lab_pin.sym} 150 660 0 1 {name=l23 lab=VSS}
+T {M10 is a unit, 0.5 uA of cascode bias.
+M11 is a long diode that puts the fold nodes near 0.33 V.} 0 800 0 0 0.15 0.15 {}
+
+T {---- Follower and compensation ----} 1200 20 0 0 0.3 0.3 {}
+N 1060 300 1240 300 {}
+N 1240 300 1640 300 {}
+C {lab_wire.sym} 1160 300 0 0 {name=l24 lab=GATE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 300 0 0 {name=M12
 l=1u
 w=2u
 ng=1
@@ -162,12 +206,14 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2660 -30 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 0 0 0 {name=l46 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 2660 30 0 0 {name=l47 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2660 0 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {follower} 2580 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 0 0 0 {name=M13
+N 1680 270 1680 120 {}
+N 1680 300 1730 300 {}
+C {lab_pin.sym} 1730 300 0 1 {name=l25 lab=VSS}
+N 1680 330 1680 400 {}
+N 1680 400 1680 490 {}
+N 1680 400 1760 400 {}
+C {lab_pin.sym} 1760 400 0 1 {name=l26 lab=OUT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 520 0 0 {name=M13
 l=2u
 w=0.5u
 ng=1
@@ -175,18 +221,19 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2900 -30 0 0 {name=l49 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2860 0 0 0 {name=l50 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2900 30 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 0 2 0 {name=l52 sig_type=std_logic lab=VSS}
-T {unit, 0.5 uA} 2820 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3120 0 0 0 {name=C1
+N 1640 520 1600 520 {}
+C {lab_pin.sym} 1600 520 0 0 {name=l27 lab=NB}
+N 1680 520 1730 520 {}
+C {lab_pin.sym} 1730 520 0 1 {name=l28 lab=VSS}
+N 1680 550 1680 760 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 370 0 1 {name=C1
 model=cap_cmim
 w=18u
 l=18u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3120 -30 0 0 {name=l53 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 3120 30 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {0.49 pF dominant pole, loop unity gain near 2 MHz} 3060 80 0 0 0.2 0.2 {}
+N 1240 300 1240 340 {}
+N 1240 400 1240 760 {}
+T {M12 is the follower, M13 its unit sink of 0.5 uA.
+C1 on GATE, 0.49 pF, is the dominant pole, loop unity gain near 2 MHz.} 1200 800 0 0 0.15 0.15 {}

@@ -16,241 +16,363 @@ C {ipin.sym} 200 -210 0 0 {name=p7 lab=ANOD}
 C {ipin.sym} 200 -180 0 0 {name=p8 lab=ZERO}
 C {ipin.sym} 200 -150 0 0 {name=p9 lab=ISEL}
 
-T {---- Reference branches ----} 0 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 100 0 0 {name=M1 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 70 0 1 {name=l1a lab=IDRV}
-C {lab_pin.sym} 20 100 0 0 {name=l1b lab=IDRV}
-C {lab_pin.sym} 60 130 0 1 {name=l1c lab=VSS}
-C {lab_pin.sym} 60 100 0 1 {name=l1d lab=VSS}
-T {80 um2 unit for 0.2 % sigma at 1 uA} 100 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M2 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 70 0 1 {name=l2a lab=ncopy}
-C {lab_pin.sym} 380 100 0 0 {name=l2b lab=IDRV}
-C {lab_pin.sym} 420 130 0 1 {name=l2c lab=VSS}
-C {lab_pin.sym} 420 100 0 1 {name=l2d lab=VSS}
-T {sink unit, feeds the anodic reference} 460 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -20 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -50 0 1 {name=l3a lab=PG}
-C {lab_pin.sym} 380 -20 0 0 {name=l3b lab=VCN}
-C {lab_pin.sym} 420 10 0 1 {name=l3c lab=ncopy}
-C {lab_pin.sym} 420 -20 0 1 {name=l3d lab=VSS}
-T {cascode unit, copy VDS equals the sinks} 460 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -20 0 0 {name=M4 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -50 0 1 {name=l4a lab=VDD}
-C {lab_pin.sym} 780 -20 0 0 {name=l4b lab=PG}
-C {lab_pin.sym} 820 10 0 1 {name=l4c lab=pref}
-C {lab_pin.sym} 820 -20 0 1 {name=l4d lab=VDD}
-T {80 um2 unit, 0.2 % sigma at 1 uA} 860 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 70 0 1 {name=l5a lab=pref}
-C {lab_pin.sym} 780 100 0 0 {name=l5b lab=VCP}
-C {lab_pin.sym} 820 130 0 1 {name=l5c lab=PG}
-C {lab_pin.sym} 820 100 0 1 {name=l5d lab=VDD}
-T {cascode unit, reference VSD equals the sources} 860 110 0 0 0.15 0.15 {}
+N 200 100 500 100 {}
+N 500 100 640 100 {}
+N 640 100 880 100 {}
+N 880 100 1360 100 {}
+N 1360 100 1620 100 {}
+N 1620 100 1920 100 {}
+N 1920 100 2200 100 {}
+C {lab_wire.sym} 1120 100 0 0 {name=l1 lab=VDD}
+N 0 820 200 820 {}
+N 200 820 640 820 {}
+N 640 820 880 820 {}
+N 880 820 1040 820 {}
+N 1040 820 1360 820 {}
+N 1360 820 1620 820 {}
+N 1620 820 1920 820 {}
+N 1920 820 2200 820 {}
+C {lab_wire.sym} 1120 820 0 0 {name=l2 lab=VSS}
 
-T {---- Cascode bias ----} 1200 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 100 0 0 {name=M6 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 70 0 1 {name=l6a lab=VCP}
-C {lab_pin.sym} 1220 100 0 0 {name=l6b lab=IDRV}
-C {lab_pin.sym} 1260 130 0 1 {name=l6c lab=VSS}
-C {lab_pin.sym} 1260 100 0 1 {name=l6d lab=VSS}
-T {quarter unit, 0.25 uA} 1300 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -20 0 0 {name=M7 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 -50 0 1 {name=l7a lab=VDD}
-C {lab_pin.sym} 1220 -20 0 0 {name=l7b lab=VCP}
-C {lab_pin.sym} 1260 10 0 1 {name=l7c lab=VCP}
-C {lab_pin.sym} 1260 -20 0 1 {name=l7d lab=VDD}
-T {long diode, leaves 0.5 V on the source units} 1300 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -20 0 0 {name=M8 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -50 0 1 {name=l8a lab=VDD}
-C {lab_pin.sym} 1580 -20 0 0 {name=l8b lab=VCP}
-C {lab_pin.sym} 1620 10 0 1 {name=l8c lab=VCN}
-C {lab_pin.sym} 1620 -20 0 1 {name=l8d lab=VDD}
-T {copy of M7, 0.25 uA} 1660 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=M9 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 70 0 1 {name=l9a lab=VCN}
-C {lab_pin.sym} 1580 100 0 0 {name=l9b lab=VCN}
-C {lab_pin.sym} 1620 130 0 1 {name=l9c lab=VSS}
-C {lab_pin.sym} 1620 100 0 1 {name=l9d lab=VSS}
-T {long diode, leaves 0.45 V on the sink units} 1660 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 70 0 1 {name=lc1a lab=VCN}
-C {lab_pin.sym} 2000 130 0 1 {name=lc1b lab=VSS}
-T {0.6 pF against 0.1 pF of switched cascode gates} 2040 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -20 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -50 0 1 {name=lc2a lab=VDD}
-C {lab_pin.sym} 2000 10 0 1 {name=lc2b lab=VCP}
-T {as C1} 2040 -10 0 0 0.15 0.15 {}
+T {---- Reference branches ----} 0 0 0 0 0.3 0.3 {}
+T {M4 and M5 make a low-voltage cascode diode on PG.} 0 35 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 750 0 1 {name=M1 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 0 780 0 820 {}
+N 0 720 0 690 {}
+N 0 690 0 620 {}
+C {lab_pin.sym} 0 620 0 0 {name=l3 lab=IDRV}
+N 40 750 40 690 {}
+N 40 690 0 690 {}
+N 0 750 -50 750 {}
+C {lab_pin.sym} -50 750 0 0 {name=l4 lab=VSS}
+N 40 750 160 750 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 750 0 0 {name=M2 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 200 780 200 820 {}
+N 200 750 250 750 {}
+C {lab_pin.sym} 250 750 0 1 {name=l5 lab=VSS}
+N 200 660 200 720 {}
+C {lab_wire.sym} 200 690 0 0 {name=l6 lab=ncopy}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 630 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 160 630 130 630 {}
+C {lab_pin.sym} 130 630 0 0 {name=l7 lab=VCN}
+N 200 630 250 630 {}
+C {lab_pin.sym} 250 630 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 170 0 0 {name=M4 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 200 140 200 100 {}
+N 200 170 250 170 {}
+C {lab_pin.sym} 250 170 0 1 {name=l9 lab=VDD}
+N 160 170 60 170 {}
+N 60 170 60 450 {}
+N 60 450 200 450 {}
+N 200 200 200 260 {}
+C {lab_wire.sym} 200 230 0 0 {name=l10 lab=pref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 290 0 1 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 240 290 270 290 {}
+C {lab_pin.sym} 270 290 0 1 {name=l11 lab=VCP}
+N 200 290 150 290 {}
+C {lab_pin.sym} 150 290 0 0 {name=l12 lab=VDD}
+N 200 320 200 450 {}
+N 200 450 200 600 {}
+C {lab_wire.sym} 200 540 0 0 {name=l13 lab=PG}
+T {M1 and M4 are 80 um2 units, 0.2 % sigma at 1 uA. M2 is the sink unit that feeds the anodic reference.
+M3 and M5 are cascode units, so the copy and the reference see the VDS of the sinks and sources.} 0 850 0 0 0.15 0.15 {}
 
-T {---- Cathodic sink ----} 0 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 560 0 0 {name=M10 l=20u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 530 0 1 {name=l10a lab=sink1}
-C {lab_pin.sym} 20 560 0 0 {name=l10b lab=IDRV}
-C {lab_pin.sym} 60 590 0 1 {name=l10c lab=VSS}
-C {lab_pin.sym} 60 560 0 1 {name=l10d lab=VSS}
-T {ten units, 10 uA} 100 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 420 0 0 {name=M11 l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 390 0 1 {name=l11a lab=ELEC}
-C {lab_pin.sym} 20 420 0 0 {name=l11b lab=GC1}
-C {lab_pin.sym} 60 450 0 1 {name=l11c lab=sink1}
-C {lab_pin.sym} 60 420 0 1 {name=l11d lab=VSS}
-T {cascode and switch, VDSAT 0.13 V} 100 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=M12 l=20u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 530 0 1 {name=l12a lab=sink2}
-C {lab_pin.sym} 380 560 0 0 {name=l12b lab=IDRV}
-C {lab_pin.sym} 420 590 0 1 {name=l12c lab=VSS}
-C {lab_pin.sym} 420 560 0 1 {name=l12d lab=VSS}
-T {twenty units, 20 uA with ISEL} 460 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=M13 l=1u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 390 0 1 {name=l13a lab=ELEC}
-C {lab_pin.sym} 380 420 0 0 {name=l13b lab=GC2}
-C {lab_pin.sym} 420 450 0 1 {name=l13c lab=sink2}
-C {lab_pin.sym} 420 420 0 1 {name=l13d lab=VSS}
-T {as M11} 460 430 0 0 0.15 0.15 {}
+T {---- Cascode bias ----} 480 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 750 0 0 {name=M6 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 640 780 640 820 {}
+N 600 750 570 750 {}
+C {lab_pin.sym} 570 750 0 0 {name=l14 lab=IDRV}
+N 640 750 690 750 {}
+C {lab_pin.sym} 690 750 0 1 {name=l15 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 170 0 1 {name=M7 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 640 140 640 100 {}
+N 640 170 590 170 {}
+C {lab_pin.sym} 590 170 0 0 {name=l16 lab=VDD}
+N 680 170 680 230 {}
+N 680 230 640 230 {}
+N 680 170 840 170 {}
+N 640 200 640 230 {}
+N 640 230 640 460 {}
+N 640 460 640 720 {}
+C {lab_wire.sym} 640 600 0 0 {name=l17 lab=VCP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 170 0 0 {name=M8 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 880 140 880 100 {}
+N 880 170 930 170 {}
+C {lab_pin.sym} 930 170 0 1 {name=l18 lab=VDD}
+N 880 200 880 500 {}
+N 880 500 880 690 {}
+N 880 690 880 720 {}
+C {lab_wire.sym} 880 600 0 0 {name=l19 lab=VCN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 750 0 1 {name=M9 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 880 780 880 820 {}
+N 920 750 920 690 {}
+N 920 690 880 690 {}
+N 880 750 830 750 {}
+C {lab_pin.sym} 830 750 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1040 560 0 1 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 880 500 1040 500 {}
+N 1040 500 1040 530 {}
+N 1040 590 1040 820 {}
+C {sg13g2_pr/cap_cmim.sym} 500 400 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 500 370 500 100 {}
+N 500 430 500 460 {}
+N 500 460 640 460 {}
+T {M6 is a quarter unit, 0.25 uA, and M8 copies it.
+M7 and M9 are long diodes, leaving 0.5 V on the source units and 0.45 V on the sink units.
+C1 and C2 hold 0.6 pF each against 0.1 pF of switched cascode gates.} 480 850 0 0 0.15 0.15 {}
 
-T {---- Anodic source ----} 800 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 420 0 0 {name=M14 l=10u w=8u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 390 0 1 {name=l14a lab=VDD}
-C {lab_pin.sym} 820 420 0 0 {name=l14b lab=PG}
-C {lab_pin.sym} 860 450 0 1 {name=l14c lab=source1}
-C {lab_pin.sym} 860 420 0 1 {name=l14d lab=VDD}
-T {ten units, 10 uA} 900 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 560 0 0 {name=M15 l=1u w=4u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 530 0 1 {name=l15a lab=source1}
-C {lab_pin.sym} 820 560 0 0 {name=l15b lab=GP1}
-C {lab_pin.sym} 860 590 0 1 {name=l15c lab=ELEC}
-C {lab_pin.sym} 860 560 0 1 {name=l15d lab=VDD}
-T {cascode and switch, VDSAT 0.14 V} 900 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 420 0 0 {name=M16 l=10u w=8u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 390 0 1 {name=l16a lab=VDD}
-C {lab_pin.sym} 1180 420 0 0 {name=l16b lab=PG}
-C {lab_pin.sym} 1220 450 0 1 {name=l16c lab=source2}
-C {lab_pin.sym} 1220 420 0 1 {name=l16d lab=VDD}
-T {twenty units, 20 uA with ISEL} 1260 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 560 0 0 {name=M17 l=1u w=4u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 1 {name=l17a lab=source2}
-C {lab_pin.sym} 1180 560 0 0 {name=l17b lab=GP2}
-C {lab_pin.sym} 1220 590 0 1 {name=l17c lab=ELEC}
-C {lab_pin.sym} 1220 560 0 1 {name=l17d lab=VDD}
-T {as M15} 1260 570 0 0 0.15 0.15 {}
+T {---- Output stage ----} 1280 0 0 0 0.3 0.3 {}
+T {Sources above ELEC, sinks below. Each cascode gate is passed its bias or clamped to the rail, so the mirrors stay biased between phases.} 1280 35 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 750 0 0 {name=M10 l=20u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+N 1360 780 1360 820 {}
+N 1320 750 1290 750 {}
+C {lab_pin.sym} 1290 750 0 0 {name=l21 lab=IDRV}
+N 1360 750 1410 750 {}
+C {lab_pin.sym} 1410 750 0 1 {name=l22 lab=VSS}
+N 1360 670 1360 720 {}
+C {lab_wire.sym} 1360 695 0 0 {name=l23 lab=sink1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 640 0 1 {name=M11 l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+N 1360 640 1310 640 {}
+C {lab_pin.sym} 1310 640 0 0 {name=l24 lab=VSS}
+N 1400 640 1620 640 {}
+C {lab_wire.sym} 1500 640 0 0 {name=l25 lab=GC1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 750 0 1 {name=M12 l=20u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+N 2200 780 2200 820 {}
+N 2240 750 2270 750 {}
+C {lab_pin.sym} 2270 750 0 1 {name=l26 lab=IDRV}
+N 2200 750 2150 750 {}
+C {lab_pin.sym} 2150 750 0 0 {name=l27 lab=VSS}
+N 2200 670 2200 720 {}
+C {lab_wire.sym} 2200 695 0 0 {name=l28 lab=sink2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 640 0 0 {name=M13 l=1u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+N 2200 640 2250 640 {}
+C {lab_pin.sym} 2250 640 0 1 {name=l29 lab=VSS}
+N 1920 640 2160 640 {}
+C {lab_wire.sym} 2040 640 0 0 {name=l30 lab=GC2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 170 0 0 {name=M14 l=10u w=8u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+N 1360 140 1360 100 {}
+N 1320 170 1290 170 {}
+C {lab_pin.sym} 1290 170 0 0 {name=l31 lab=PG}
+N 1360 170 1410 170 {}
+C {lab_pin.sym} 1410 170 0 1 {name=l32 lab=VDD}
+N 1360 200 1360 250 {}
+C {lab_wire.sym} 1360 225 0 0 {name=l33 lab=source1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 280 0 1 {name=M15 l=1u w=4u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+N 1360 280 1310 280 {}
+C {lab_pin.sym} 1310 280 0 0 {name=l34 lab=VDD}
+N 1400 280 1620 280 {}
+C {lab_wire.sym} 1500 280 0 0 {name=l35 lab=GP1}
+N 1360 310 1360 460 {}
+N 1360 460 1360 610 {}
+N 1360 460 2200 460 {}
+N 2200 460 2460 460 {}
+C {lab_wire.sym} 2320 460 0 0 {name=l36 lab=ELEC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 170 0 1 {name=M16 l=10u w=8u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
+N 2200 140 2200 100 {}
+N 2240 170 2270 170 {}
+C {lab_pin.sym} 2270 170 0 1 {name=l37 lab=PG}
+N 2200 170 2150 170 {}
+C {lab_pin.sym} 2150 170 0 0 {name=l38 lab=VDD}
+N 2200 200 2200 250 {}
+C {lab_wire.sym} 2200 225 0 0 {name=l39 lab=source2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 280 0 0 {name=M17 l=1u w=4u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
+N 2200 280 2250 280 {}
+C {lab_pin.sym} 2250 280 0 1 {name=l40 lab=VDD}
+N 1920 280 2160 280 {}
+C {lab_wire.sym} 2040 280 0 0 {name=l41 lab=GP2}
+N 2200 310 2200 460 {}
+N 2200 460 2200 610 {}
+T {M10 and M14 are ten units, 10 uA. M12 and M16 are twenty more, 20 uA with ISEL.
+M11, M13, M15 and M17 are cascode and switch at once, VDSAT 0.13 V in the sink and 0.14 V in the source.} 1280 850 0 0 0.15 0.15 {}
 
-T {---- Enable logic ----} 0 700 0 0 0.3 0.3 {}
-T {The shifters turn CATH and ANOD on over hundreds of ns, so M40 and M45 take the sharp second inverter outputs (CATHD, ANODD) in place of the pins, and a bias switch and its clamp overlap for one inverter delay at most. ISEL only sets static switches.} 0 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 820 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 790 0 1 {name=l20a lab=VDD}
-C {lab_pin.sym} 20 820 0 0 {name=l20b lab=CATH}
-C {lab_pin.sym} 60 850 0 1 {name=l20c lab=CATHB}
-C {lab_pin.sym} 60 820 0 1 {name=l20d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 920 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 890 0 1 {name=l21a lab=CATHB}
-C {lab_pin.sym} 20 920 0 0 {name=l21b lab=CATH}
-C {lab_pin.sym} 60 950 0 1 {name=l21c lab=VSS}
-C {lab_pin.sym} 60 920 0 1 {name=l21d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 820 0 0 {name=M22 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 790 0 1 {name=l22a lab=VDD}
-C {lab_pin.sym} 220 820 0 0 {name=l22b lab=ANOD}
-C {lab_pin.sym} 260 850 0 1 {name=l22c lab=ANODB}
-C {lab_pin.sym} 260 820 0 1 {name=l22d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 920 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 890 0 1 {name=l23a lab=ANODB}
-C {lab_pin.sym} 220 920 0 0 {name=l23b lab=ANOD}
-C {lab_pin.sym} 260 950 0 1 {name=l23c lab=VSS}
-C {lab_pin.sym} 260 920 0 1 {name=l23d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 820 0 0 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 790 0 1 {name=l24a lab=VDD}
-C {lab_pin.sym} 420 820 0 0 {name=l24b lab=ZERO}
-C {lab_pin.sym} 460 850 0 1 {name=l24c lab=ZEROB}
-C {lab_pin.sym} 460 820 0 1 {name=l24d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 920 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 890 0 1 {name=l25a lab=ZEROB}
-C {lab_pin.sym} 420 920 0 0 {name=l25b lab=ZERO}
-C {lab_pin.sym} 460 950 0 1 {name=l25c lab=VSS}
-C {lab_pin.sym} 460 920 0 1 {name=l25d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 820 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 790 0 1 {name=l28a lab=VDD}
-C {lab_pin.sym} 620 820 0 0 {name=l28b lab=CATHB}
-C {lab_pin.sym} 660 850 0 1 {name=l28c lab=CATHD}
-C {lab_pin.sym} 660 820 0 1 {name=l28d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 920 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 890 0 1 {name=l29a lab=CATHD}
-C {lab_pin.sym} 620 920 0 0 {name=l29b lab=CATHB}
-C {lab_pin.sym} 660 950 0 1 {name=l29c lab=VSS}
-C {lab_pin.sym} 660 920 0 1 {name=l29d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 820 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 790 0 1 {name=l30a lab=VDD}
-C {lab_pin.sym} 820 820 0 0 {name=l30b lab=ANODB}
-C {lab_pin.sym} 860 850 0 1 {name=l30c lab=ANODD}
-C {lab_pin.sym} 860 820 0 1 {name=l30d lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 920 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 890 0 1 {name=l31a lab=ANODD}
-C {lab_pin.sym} 820 920 0 0 {name=l31b lab=ANODB}
-C {lab_pin.sym} 860 950 0 1 {name=l31c lab=VSS}
-C {lab_pin.sym} 860 920 0 1 {name=l31d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 820 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 790 0 1 {name=l26a lab=VDD}
-C {lab_pin.sym} 1340 820 0 0 {name=l26b lab=ISEL}
-C {lab_pin.sym} 1380 850 0 1 {name=l26c lab=ISELB}
-C {lab_pin.sym} 1380 820 0 1 {name=l26d lab=VDD}
-T {static, ISEL is a strap} 1420 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 920 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 890 0 1 {name=l27a lab=ISELB}
-C {lab_pin.sym} 1340 920 0 0 {name=l27b lab=ISEL}
-C {lab_pin.sym} 1380 950 0 1 {name=l27c lab=VSS}
-C {lab_pin.sym} 1380 920 0 1 {name=l27d lab=VSS}
+T {---- Enable logic ----} 0 980 0 0 0.3 0.3 {}
+T {The shifters turn CATH and ANOD on over hundreds of ns, so M40 and M45 take the sharp second inverter outputs (CATHD, ANODD) in place of the pins, and a bias switch and its clamp overlap for one inverter delay at most. ISEL only sets static switches.} 0 1015 0 0 0.15 0.15 {}
+N 100 1060 360 1060 {}
+N 360 1060 660 1060 {}
+N 660 1060 920 1060 {}
+N 920 1060 1220 1060 {}
+N 1220 1060 1520 1060 {}
+C {lab_wire.sym} 1380 1060 0 0 {name=l42 lab=VDD}
+N 100 1340 360 1340 {}
+N 360 1340 660 1340 {}
+N 660 1340 920 1340 {}
+N 920 1340 1220 1340 {}
+N 1220 1340 1520 1340 {}
+C {lab_wire.sym} 1380 1340 0 0 {name=l43 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 1140 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 100 1110 100 1060 {}
+N 100 1140 150 1140 {}
+C {lab_pin.sym} 150 1140 0 1 {name=l44 lab=VDD}
+N 60 1140 60 1200 {}
+N 60 1200 60 1260 {}
+N 60 1200 20 1200 {}
+C {lab_pin.sym} 20 1200 0 0 {name=l45 lab=CATH}
+N 100 1170 100 1200 {}
+N 100 1200 100 1230 {}
+N 100 1200 320 1200 {}
+C {lab_wire.sym} 200 1200 0 0 {name=l46 lab=CATHB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 1260 0 0 {name=M21 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 100 1290 100 1340 {}
+N 100 1260 150 1260 {}
+C {lab_pin.sym} 150 1260 0 1 {name=l47 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1140 0 0 {name=M22 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 660 1110 660 1060 {}
+N 660 1140 710 1140 {}
+C {lab_pin.sym} 710 1140 0 1 {name=l48 lab=VDD}
+N 620 1140 620 1200 {}
+N 620 1200 620 1260 {}
+N 620 1200 580 1200 {}
+C {lab_pin.sym} 580 1200 0 0 {name=l49 lab=ANOD}
+N 660 1170 660 1200 {}
+N 660 1200 660 1230 {}
+N 660 1200 880 1200 {}
+C {lab_wire.sym} 760 1200 0 0 {name=l50 lab=ANODB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1260 0 0 {name=M23 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 660 1290 660 1340 {}
+N 660 1260 710 1260 {}
+C {lab_pin.sym} 710 1260 0 1 {name=l51 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1140 0 0 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1220 1110 1220 1060 {}
+N 1220 1140 1270 1140 {}
+C {lab_pin.sym} 1270 1140 0 1 {name=l52 lab=VDD}
+N 1180 1140 1180 1200 {}
+N 1180 1200 1180 1260 {}
+N 1180 1200 1140 1200 {}
+C {lab_pin.sym} 1140 1200 0 0 {name=l53 lab=ZERO}
+N 1220 1170 1220 1200 {}
+N 1220 1200 1220 1230 {}
+N 1220 1200 1300 1200 {}
+C {lab_pin.sym} 1300 1200 0 1 {name=l54 lab=ZEROB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1260 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1220 1290 1220 1340 {}
+N 1220 1260 1270 1260 {}
+C {lab_pin.sym} 1270 1260 0 1 {name=l55 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 1140 0 0 {name=M28 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 360 1110 360 1060 {}
+N 360 1140 410 1140 {}
+C {lab_pin.sym} 410 1140 0 1 {name=l56 lab=VDD}
+N 320 1140 320 1200 {}
+N 320 1200 320 1260 {}
+N 360 1170 360 1200 {}
+N 360 1200 360 1230 {}
+N 360 1200 440 1200 {}
+C {lab_pin.sym} 440 1200 0 1 {name=l57 lab=CATHD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 1260 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 360 1290 360 1340 {}
+N 360 1260 410 1260 {}
+C {lab_pin.sym} 410 1260 0 1 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1140 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 920 1110 920 1060 {}
+N 920 1140 970 1140 {}
+C {lab_pin.sym} 970 1140 0 1 {name=l59 lab=VDD}
+N 880 1140 880 1200 {}
+N 880 1200 880 1260 {}
+N 920 1170 920 1200 {}
+N 920 1200 920 1230 {}
+N 920 1200 1000 1200 {}
+C {lab_pin.sym} 1000 1200 0 1 {name=l60 lab=ANODD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1260 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 920 1290 920 1340 {}
+N 920 1260 970 1260 {}
+C {lab_pin.sym} 970 1260 0 1 {name=l61 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1140 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1520 1110 1520 1060 {}
+N 1520 1140 1570 1140 {}
+C {lab_pin.sym} 1570 1140 0 1 {name=l62 lab=VDD}
+N 1480 1140 1480 1200 {}
+N 1480 1200 1480 1260 {}
+N 1480 1200 1440 1200 {}
+C {lab_pin.sym} 1440 1200 0 0 {name=l63 lab=ISEL}
+N 1520 1170 1520 1200 {}
+N 1520 1200 1520 1230 {}
+N 1520 1200 1600 1200 {}
+C {lab_pin.sym} 1600 1200 0 1 {name=l64 lab=ISELB}
+T {static, ISEL is a strap} 1440 1370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1260 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1520 1290 1520 1340 {}
+N 1520 1260 1570 1260 {}
+C {lab_pin.sym} 1570 1260 0 1 {name=l65 lab=VSS}
 
-T {---- Cascode gate switches ----} 0 1150 0 0 0.3 0.3 {}
-T {Each cascode gate is passed to its bias line or clamped to the rail, so the mirrors stay biased between phases. The ISEL units follow the base units through static switches.} 0 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1300 0 0 {name=M40 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1270 0 1 {name=l40a lab=VCN}
-C {lab_pin.sym} 20 1300 0 0 {name=l40b lab=CATHD}
-C {lab_pin.sym} 60 1330 0 1 {name=l40c lab=GC1}
-C {lab_pin.sym} 60 1300 0 1 {name=l40d lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1420 0 0 {name=M41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 1390 0 1 {name=l41a lab=GC1}
-C {lab_pin.sym} 20 1420 0 0 {name=l41b lab=CATHB}
-C {lab_pin.sym} 60 1450 0 1 {name=l41c lab=VSS}
-C {lab_pin.sym} 60 1420 0 1 {name=l41d lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1300 0 0 {name=M42 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1270 0 1 {name=l42a lab=GC1}
-C {lab_pin.sym} 220 1300 0 0 {name=l42b lab=ISEL}
-C {lab_pin.sym} 260 1330 0 1 {name=l42c lab=GC2}
-C {lab_pin.sym} 260 1300 0 1 {name=l42d lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1420 0 0 {name=M43 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1390 0 1 {name=l43a lab=GC2}
-C {lab_pin.sym} 220 1420 0 0 {name=l43b lab=ISELB}
-C {lab_pin.sym} 260 1450 0 1 {name=l43c lab=VSS}
-C {lab_pin.sym} 260 1420 0 1 {name=l43d lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 1300 0 0 {name=M44 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 1270 0 1 {name=l44a lab=VCP}
-C {lab_pin.sym} 420 1300 0 0 {name=l44b lab=ANODB}
-C {lab_pin.sym} 460 1330 0 1 {name=l44c lab=GP1}
-C {lab_pin.sym} 460 1300 0 1 {name=l44d lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 1420 0 0 {name=M45 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 460 1390 0 1 {name=l45a lab=VDD}
-C {lab_pin.sym} 420 1420 0 0 {name=l45b lab=ANODD}
-C {lab_pin.sym} 460 1450 0 1 {name=l45c lab=GP1}
-C {lab_pin.sym} 460 1420 0 1 {name=l45d lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1300 0 0 {name=M46 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 1 {name=l46a lab=GP1}
-C {lab_pin.sym} 620 1300 0 0 {name=l46b lab=ISELB}
-C {lab_pin.sym} 660 1330 0 1 {name=l46c lab=GP2}
-C {lab_pin.sym} 660 1300 0 1 {name=l46d lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1420 0 0 {name=M47 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1390 0 1 {name=l47a lab=VDD}
-C {lab_pin.sym} 620 1420 0 0 {name=l47b lab=ISEL}
-C {lab_pin.sym} 660 1450 0 1 {name=l47c lab=GP2}
-C {lab_pin.sym} 660 1420 0 1 {name=l47d lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 580 0 0 {name=M40 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1620 550 1620 530 {}
+C {lab_pin.sym} 1620 530 0 0 {name=l66 lab=VCN}
+N 1580 580 1550 580 {}
+C {lab_pin.sym} 1550 580 0 0 {name=l67 lab=CATHD}
+N 1620 580 1670 580 {}
+C {lab_pin.sym} 1670 580 0 1 {name=l68 lab=VSS}
+N 1620 610 1620 640 {}
+N 1620 640 1620 670 {}
+N 1620 640 1770 640 {}
+N 1770 640 1770 510 {}
+N 1770 510 1920 510 {}
+N 1920 510 1920 550 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1620 730 1620 820 {}
+N 1580 700 1550 700 {}
+C {lab_pin.sym} 1550 700 0 0 {name=l69 lab=CATHB}
+N 1620 700 1670 700 {}
+C {lab_pin.sym} 1670 700 0 1 {name=l70 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 580 0 1 {name=M42 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1960 580 1990 580 {}
+C {lab_pin.sym} 1990 580 0 1 {name=l71 lab=ISEL}
+N 1920 580 1870 580 {}
+C {lab_pin.sym} 1870 580 0 0 {name=l72 lab=VSS}
+N 1920 610 1920 640 {}
+N 1920 640 1920 670 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 700 0 1 {name=M43 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1920 730 1920 820 {}
+N 1960 700 1990 700 {}
+C {lab_pin.sym} 1990 700 0 1 {name=l73 lab=ISELB}
+N 1920 700 1870 700 {}
+C {lab_pin.sym} 1870 700 0 0 {name=l74 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 340 2 1 {name=M44 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1620 370 1620 390 {}
+C {lab_pin.sym} 1620 390 0 0 {name=l75 lab=VCP}
+N 1580 340 1550 340 {}
+C {lab_pin.sym} 1550 340 0 0 {name=l76 lab=ANODB}
+N 1620 340 1670 340 {}
+C {lab_pin.sym} 1670 340 0 1 {name=l77 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 220 0 0 {name=M45 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1620 190 1620 100 {}
+N 1580 220 1550 220 {}
+C {lab_pin.sym} 1550 220 0 0 {name=l78 lab=ANODD}
+N 1620 220 1670 220 {}
+C {lab_pin.sym} 1670 220 0 1 {name=l79 lab=VDD}
+N 1620 250 1620 280 {}
+N 1620 280 1620 310 {}
+N 1620 280 1770 280 {}
+N 1770 280 1770 410 {}
+N 1770 410 1920 410 {}
+N 1920 410 1920 370 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 340 2 0 {name=M46 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1960 340 1990 340 {}
+C {lab_pin.sym} 1990 340 0 1 {name=l80 lab=ISELB}
+N 1920 340 1870 340 {}
+C {lab_pin.sym} 1870 340 0 0 {name=l81 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 220 0 1 {name=M47 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1920 190 1920 100 {}
+N 1960 220 1990 220 {}
+C {lab_pin.sym} 1990 220 0 1 {name=l82 lab=ISEL}
+N 1920 220 1870 220 {}
+C {lab_pin.sym} 1870 220 0 0 {name=l83 lab=VDD}
+N 1920 250 1920 280 {}
+N 1920 280 1920 310 {}
 
-T {---- Zero switch ----} 1000 1150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1300 0 0 {name=M50 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1270 0 1 {name=l50a lab=ELEC}
-C {lab_pin.sym} 1020 1300 0 0 {name=l50b lab=ZERO}
-C {lab_pin.sym} 1060 1330 0 1 {name=l50c lab=VMID}
-C {lab_pin.sym} 1060 1300 0 1 {name=l50d lab=VSS}
-T {with M51 under 1 kOhm at VMID, slow corner} 1100 1310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1420 0 0 {name=M51 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1390 0 1 {name=l51a lab=ELEC}
-C {lab_pin.sym} 1020 1420 0 0 {name=l51b lab=ZEROB}
-C {lab_pin.sym} 1060 1450 0 1 {name=l51c lab=VMID}
-C {lab_pin.sym} 1060 1420 0 1 {name=l51d lab=VDD}
-T {twice M50 for equal strength} 1100 1430 0 0 0.15 0.15 {}
+T {---- Zero switch ----} 2380 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2440 490 0 0 {name=M50 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2420 490 2390 490 {}
+C {lab_pin.sym} 2390 490 0 0 {name=l84 lab=ZERO}
+N 2460 490 2510 490 {}
+C {lab_pin.sym} 2510 490 0 1 {name=l85 lab=VSS}
+N 2460 460 2700 460 {}
+N 2460 520 2460 560 {}
+N 2460 560 2700 560 {}
+C {lab_wire.sym} 2580 560 0 0 {name=l86 lab=VMID}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 490 0 1 {name=M51 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2740 490 2770 490 {}
+C {lab_pin.sym} 2770 490 0 1 {name=l87 lab=ZEROB}
+N 2700 490 2650 490 {}
+C {lab_pin.sym} 2650 490 0 0 {name=l88 lab=VDD}
+N 2700 520 2700 560 {}
+T {M50 with M51 is under 1 kOhm at VMID, slow corner.
+M51 is twice M50 for equal strength.} 2380 600 0 0 0.15 0.15 {}

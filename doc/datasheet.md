@@ -120,7 +120,27 @@ The drawn core (`make layout-png`):
 
 ## 8 Schematics
 
-SCHEMATICS
+The figures below are generated from the schematics by `scripts/schematic_png.sh` (`make
+schematic-png`).
+
+The hold buffer is a folded-cascode OTA with a PMOS input pair, closed around an NMOS source follower:
+
+![buf](figures/buf.png)
+
+The VCO core holds the sampling capacitors with their switches, the window capacitor with its ramp
+sources, CINT and the integrator's folded-cascode OTA with its NMOS input pair at VDARK:
+
+![vco_core](figures/vco_core.png)
+
+The comparators are auto-zeroed preamplifiers whose input capacitors take each threshold from VDD, VDARK
+and VSS in P1 and OUT in P2, each followed by an output NOR gate:
+
+![vco_cmp](figures/vco_cmp.png)
+
+The driver mirrors IDRV into cascoded sinks and sources, scaled by ISEL, and its Zero switch shorts the
+electrode to VMID:
+
+![drv](figures/drv.png)
 
 ## 9 Open items
 
