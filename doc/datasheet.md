@@ -82,7 +82,47 @@ logic at VDDD.
 
 ## 5 Results
 
-RESULTS_TABLE
+The table below gives the worst figure of each row of the specification over the three corners, and under
+mismatch where the row asks for it. The figures come from the CI run named in the README's results section
+(`signoff run signoff/pixel.toml` and `signoff run signoff/vco_core.toml` on a clean clone), except where the
+Source column names a run outside CI. "Extracted" means the drawn vco_core's extracted netlist
+(capacitance only) with every other block as its schematic.
+
+| Parameter | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Whole channel, rate and phase-width error at about 0.9 V | at most 20 % | 3.47 % at tt | tt | stand-in model, drawn core, outside CI (README section 3) |
+| Full-scale rate, 100 Hz range, 1.0 V, two periods | 80 to 120 Hz | 103.09 Hz (tt), 103.63 Hz (fast); slow not run to its end | tt, fast | extracted, kit's model, outside CI (make whole) |
+| Range ratio of the step charge, 16 mismatch samples | 1.94 to 2.06 | 2.0084 | tt, sample 1 | extracted |
+| Step nonlinearity, 0.1 to 1.0 V | at most 0.5 % | 0.037 % | slow | extracted |
+| Average-rate INL, 100 Hz range | at most 1 % | 0.051 % | slow | model |
+| Average-rate INL, 50 Hz range | at most 1 % | 0.022 % | slow | model |
+| Model against transistors, full scale, 100 Hz range | at most 3 % | 0.14 % | fast | model and extracted |
+| Range below full scale within 10 % of the fit, 50 Hz range (stretch) | at least 34 dB | 38.3 dB | tt | model |
+| Hold droop over 100 ms at 70 C | at most 10 mV | 0.107 mV | tt | schematic |
+| Buffer phase margin | at least 55 deg | 78.4 deg | fast | schematic |
+| Integrator phase margin | at least 55 deg | 89.0 deg | fast | extracted |
+| Buffer error VIN - HOLD | at most 10 mV | 0.41 mV | fast | schematic |
+| Comparator decision error | at most 20 mV | 12.3 mV | fast | schematic |
+| Charge imbalance before Zero, 10 and 30 uA | at most 3 % | 0.039 % | fast, 30 uA | schematic |
+| Charge imbalance under mismatch, 72 runs | at most 3 % | 1.73 % | slow, 30 uA, sample 4 | schematic |
+| Electrode charge at power-up, VDDD late | at most 0.15 nC | 2.0e-5 nC | slow | schematic |
+| Electrode charge after a reset inside a pulse | at most 0.15 nC | 0.053 nC | slow | schematic, logic as gates |
+| EVT during power-up and reset, full-scale light | at most 100 mV | 22.1 mV | fast | extracted |
+| OUT and summing node while VDDD is late | at most 10 mV | 0.10 mV | fast | extracted |
+| No event before the first sample after reset | 0 | 0 at every corner | all | schematic core, kit's model, outside CI (make whole) |
+| First event after a negative signal | at most 20 ms | 14.3 ms | fast | schematic core, kit's model, outside CI (make whole) |
+| Quiescent current, VDD and VDDD | at most 16 uA | 12.35 uA | tt | stand-in model, CI (make standin-iq) |
+| Least gap between phase pairs at the switch thresholds | at least 20 ns | 32.5 ns | fast | schematic |
+| Sequencer bench mismatches, unknown outputs after reset | 0 | 0, 0 | | logic |
+| Routed setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 999.5 ns, 0.122 ns | | stock OpenROAD flow |
+| Detailed-routing violations | 0 | 0 | | stock OpenROAD flow |
+| vco_core DRC, LVS | 0 errors, match | 0 errors, match | | drawn core |
+
+The full-scale rate sits about 3 % above the ideal 99.9 Hz on the extracted core, because the sampling
+array's wiring adds about 3 fF to CS,on (section 6). Stand-in figures come from a copy of the kit's PSP 103
+with Newton voltage limiting, on which the whole channel runs to its end. On the kit's model as installed
+the whole channel stops with its time step collapsed at an edge, so those rows stay open with a 'tool:'
+reason (section 9).
 
 ## 6 Error budget
 
@@ -90,9 +130,20 @@ The model splits the full-scale error of the average rate in the 100 Hz range in
 as a percentage of the ideal 99.9 Hz. Its parameters come from block simulations at each corner on the
 extracted core (the model bench, CI run named in section 5).
 
-BUDGET_TABLE
+| Term | 100 Hz, tt | 100 Hz, slow | 100 Hz, fast | 50 Hz, tt | 50 Hz, slow | 50 Hz, fast |
+|---|---|---|---|---|---|---|
+| Capacitor ratio CS to CW | 3.105 | 2.603 | 3.717 | 2.859 | 2.380 | 3.444 |
+| Charge injection | 0.090 | 0.026 | 0.100 | 0.032 | 0.005 | 0.033 |
+| Integrator gain (OTA) | 0.017 | 0.018 | 0.018 | 0.017 | 0.018 | 0.018 |
+| Window switches and OTA offset through CW | -0.010 | -0.007 | -0.014 | -0.010 | -0.007 | -0.014 |
+| Buffer offset and hold pedestal | 0.039 | 0.040 | 0.033 | 0.039 | 0.040 | 0.033 |
+| Droop over a 100 ms frame | 0.003 | 0.000 | 0.000 | 0.003 | 0.000 | 0.000 |
+| Step nonlinearity at full scale | -0.028 | -0.048 | -0.030 | -0.010 | -0.011 | 0.003 |
+| Sum | 3.221 | 2.632 | 3.828 | 2.934 | 2.426 | 3.520 |
 
-The capacitor ratio dominates. CS,on reads 103.2 fF at tt on the extracted core against 100 fF of MIM
+The 50 Hz range's terms are given as a percentage of its own ideal 49.95 Hz.
+
+The capacitor ratio dominates, above the 2 % that the plan's budget allowed for it. CS,on reads 103.2 fF at tt on the extracted core against 100 fF of MIM
 units, because the wiring between the outer and inner plates of the sampling array adds about 3 fF, while
 CW and CINT follow the corner's MIM capacitance together. The ratio, not the capacitance, sets the rate, so the term moves by
 only 1.1 % from slow to fast. The nonlinearity of the average rate is small beside the limit of 1 %: the
@@ -144,4 +195,14 @@ electrode to VMID:
 
 ## 9 Open items
 
-OPEN_ITEMS
+Rows that stay open are listed in `signoff/pending`, each with its reason. They are:
+
+- The whole-channel rows (main_tt, main_all) and the quiescent current (iq) on the kit's model. Its PSP 103
+  has no Newton voltage limiting, and these decks stop with the time step collapsed below 1e-15 s at an
+  edge. They run to their end on the stand-in, whose figures are given above and in the README.
+- The full-scale rate at slow. vco_fs stopped before its third event in three recorded attempts on the
+  kit's model, and gave 100.0 Hz on the stand-in (schematic core).
+- The whole-VCO rows (fs_100 at tt and fast, dark_start, vco_recover), met outside CI. The whole VCO costs
+  90 to 160 s of CPU a simulated millisecond on the kit's model, too long for CI.
+- The up shifters' residual kicks of up to 0.17 V outside the rails, and the VCO power-up with a 20 us
+  VDDD ramp, which stops on the kit's model and runs on the stand-in.
