@@ -9,14 +9,16 @@ commit that carries them unless a row says otherwise.
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 Id     Severity  Failing case                                    Fix                                       Test or run                         Result
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
-R1     fatal     Integrator stepped down, so OUT never reached   CS on VDARK in P1 and VIN in P2; CW to    vco_step signed step and window     +10.01 mV a cycle at full scale and windows of
-                 VHI (0 Hz)                                      VSS in P1                                                                     -1001.4 and +999.4 mV at tt (vco_step at tt, slow
-                                                                                                                                               and fast); fs_100 met at tt and fast outside CI,
-                                                                                                                                               slow listed
+R1     fatal     Integrator stepped down, so OUT never reached   CS on VDARK in P1 and VIN in P2; CW to    vco_step signed step and window     On the drawn core (CI run named in the README):
+                 VHI (0 Hz)                                      VSS in P1                                                                     +10.30, +10.24 and +10.36 mV a cycle at full scale
+                                                                                                                                               and windows of -999.9/+998.3, -999.8/+998.6 and
+                                                                                                                                               -1000.1/+997.8 mV (tt, slow, fast); fs_100 met at tt
+                                                                                                                                               and fast outside CI, slow listed
 R2     fatal     Five-transistor buffer could not raise the      Folded-cascode OTA                        buf_dc at every corner              0.27, 0.18 and 0.41 mV (tt, slow, fast) against 10
                  follower gate                                                                                                                 mV
-R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.3 and 12.5 mV (tt, slow, fast) against 20 mV,
-                                                                 zeroed                                                                        decisions read at the end of P2
+R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.4 and 12.3 mV (tt, slow, fast) against 20 mV,
+                                                                 zeroed                                                                        decisions read at the end of P2 (CI run named in the
+                                                                                                                                               README)
 R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover (make whole): first event 12.9 ms (tt)
                  signal                                                                                                                        and 14.3 ms (fast) after full scale on the schematic
                                                                                                                                                core, and 11.5 ms at slow with abstol 1e-10 (note on
@@ -28,9 +30,10 @@ R6     fatal     Up shifters undefined while VDDD is absent      pwrok clamps ev
                                                                  its reset state                                                               against 0.15 nC, latches forced both ways
 R7     serious   Reset in mid-pulse left charge on the           Asynchronous reset to ZERO = 1, and Zero  seq_tb reset case, reset_pulse      seq_tb met; 0.049, 0.054 and 0.047 nC left (tt,
                  electrode                                       held 60 cycles after reset                                                    slow, fast) against 0.15 nC
-R8     serious   Stacked cascode sink sagged at slow, 30 uA      Low-voltage cascodes                      drv_balance cascode margin          Least cascode margin 175.5 mV (slow, 30 uA);
-                                                                                                                                               imbalance 0.039 % worst at every corner and 0.73 %
-                                                                                                                                               worst over 72 mismatch runs
+R8     serious   Stacked cascode sink sagged at slow, 30 uA      Low-voltage cascodes                      drv_balance cascode margin          Least cascode margin 175.4 mV (slow, 30 uA) and
+                                                                                                                                               166.6 mV over the mismatch runs; imbalance 0.039 %
+                                                                                                                                               worst at every corner and 1.73 % worst over 72
+                                                                                                                                               mismatch runs (CI run named in the README)
 R9     serious   Chain and mismatch runs over the CPU budget     Shorter chain, 2 ms slice timed first     chain CPU time in the README        open: the whole VCO costs 90 to 160 s of CPU a
                                                                                                                                                simulated millisecond and the chain 210 to 290 s on
                                                                                                                                                the stand-in (5863 s for 28 ms at tt, 8228 s at
@@ -85,7 +88,7 @@ L3     serious   The window kicked the summing node 0.99 V and   Outer plate ram
                                                                                                                                                slow (attempt 2, schematic core, before its stop at
                                                                                                                                                20.8 ms): OUT at most 2.188 V, summing node within
                                                                                                                                                75 mV
-L4     serious   Global gear and reltol 1e-4 failed the VCO's    Options per bench with the reason beside  signoff notes no transient          No fallback in the sign-off run of this change; the
+L4     serious   Global gear and reltol 1e-4 failed the VCO's    Options per bench with the reason beside  signoff notes no transient          No fallback in the CI run named in the README; the
                  operating point; benches took the transient     them; VCO benches start from the          fallback                            global option is gone
                  fallback                                        shifters' clamped reset state
 L5     serious   The whole channel did not run at all            Chain starts from the reset state with    chain at tt, slow and fast          Open on the kit's model: the 28 ms chain stops with
@@ -94,19 +97,22 @@ L5     serious   The whole channel did not run at all            Chain starts fr
                                                                  to N7                                                                         runs to its end with 0.13, 0.16 and 0.33 % (tt,
                                                                                                                                                slow, fast) against 20 % (stand-in figures); 'tool:'
                                                                                                                                                rows main_tt and main_all
-L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         72 of 72, worst 0.73 % (slow, 10 uA, sample 5), once
-                 cathodic turn-on                                switches take a delayed copy of CATH and                                      the up shifters lost their floating pull-up node
-                                                                 ANOD                                                                          (N2); 71 of 72 before
+L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         72 of 72, worst 1.73 % (slow, 30 uA, sample 4) in
+                 cathodic turn-on                                switches take a delayed copy of CATH and                                      the CI run named in the README; 0.73 % before M17
+                                                                 ANOD                                                                          was added to the up shifters, which changed the
+                                                                                                                                               draws; 71 of 72 before N2
 L7     minor     VCO schematics written by a program as rows of  Schematic writer retired; the .sch files  Netlists compared line by line      Writer removed; vco_core and vco_cmp redrawn with
                  devices                                         are the sources                           before and after the redraw         their pairs, mirrors, cascodes and each switch
                                                                                                                                                beside its capacitor; both netlists unchanged,
                                                                                                                                                device for device
 L8     minor     CI took 35.5 min, 33 of them the stand-in       The stand-in leaves CI; the whole-VCO     Wall time of .ci/run on a clean     see the README's run-time section
                                                                  benches run as make whole                 clone
-L9     fatal     Both steps of CW's outer plate on the node      Exactly one plate step on the node per    vco_step both signed windows        -1001.4/+999.4, -1001.1/+999.7 and -1001.8/+999.1 mV
-                 netted zero                                     window; inner plate breaks before make                                        (tt, slow, fast); the logic bench checks the order
-L10    serious   A few-microsecond ramp needed 3.5 uA from a 2   Ramp at 0.5 uA, OTA fold sources raised   Summing node excursion at slow      76 mV at slow in vco_step (input pair widened to
-                 uA OTA                                          to 1 uA each way                                                              16/2 um from 97 mV)
+L9     fatal     Both steps of CW's outer plate on the node      Exactly one plate step on the node per    vco_step both signed windows        On the drawn core: -999.9/+998.3, -999.8/+998.6 and
+                 netted zero                                     window; inner plate breaks before make                                        -1000.1/+997.8 mV (tt, slow, fast); the logic bench
+                                                                                                                                               checks the order
+L10    serious   A few-microsecond ramp needed 3.5 uA from a 2   Ramp at 0.5 uA, OTA fold sources raised   Summing node excursion at slow      76 mV at slow in vco_step on the drawn core (input
+                 uA OTA                                          to 1 uA each way                                                              pair widened to 16/2 um from 97 mV); at most 112 mV
+                                                                                                                                               at slow over 16 mismatch samples
 L11    minor     A clear that only masked the event latch re-    The clear resets the event register, WDN  30 us RSTN pulses inside an event   Logic bench: no later event, 0 failures
                  presented an event                              and WUP and returns CW to rest            and inside a WUP window
 L12    fatal     SMP seen only at CLK edges: about 60 % of 20    SMP caught on its own falling edge, then  Logic bench sweep of SMP's phase    Each step releases CLR exactly once; the planted
@@ -124,9 +130,9 @@ L14    serious   The VOK clamp opened every switch, so           Clamp-high shif
                                                                                                                                                path (M17)
 L15    minor     Shifter ratio of 1.5 gave a 4 ns gap and        Pull-down to PMOS ratio of 8.0 at slow,   lvl_gap at every corner             Least gap 41.8, 57.3 and 32.5 ns (tt, slow, fast)
                  overlapping CS switches                         0 C, 1.08 and 3.6 V                                                           against 20 ns; ratio 8.0 at slow
-L16    serious   The comparators took about 4.4 fC a cycle from  Comparators without latches, and 1 pF     vco_step_cmp against vco_step       Full-scale step 10.013, 9.991 and 10.034 mV with the
-                 the integrator                                  from OUT to VSS                                                               comparators against 10.013, 9.993 and 10.034 mV
-                                                                                                                                               without (tt, slow, fast)
+L16    serious   The comparators took about 4.4 fC a cycle from  Comparators without latches, and 1 pF     vco_step_cmp against vco_step       On the drawn core: full-scale step 10.294, 10.243
+                 the integrator                                  from OUT to VSS                                                               and 10.352 mV with the comparators against 10.296,
+                                                                                                                                               10.242 and 10.356 mV without (tt, slow, fast)
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 
 The work on those findings met eleven more faults, entered below.
@@ -144,8 +150,8 @@ N2     serious   Every up shifter kicked its output 0.15 to 0.5  Latch clamped t
 N3     serious   The whole VCO costs 90 to 160 s of CPU a        xtrtol restores trtol beside XSPICE;      CPU per simulated ms                Open (listed as vco_runtime)
                  simulated millisecond (400 to 800 time points   long benches outside CI
                  an edge over 280 devices)
-N4     minor     The step nonlinearity of 0.32 % came from the   Range change after the last read; reltol  vco_step at every corner            0.0143 % worst against 0.5 %
-                 bench: its range changed inside the last 100    1e-5 and a 0.1 us step in vco_step
+N4     minor     The step nonlinearity of 0.32 % came from the   Range change after the last read; reltol  vco_step at every corner            0.037 % worst (slow) on the drawn core against 0.5
+                 bench: its range changed inside the last 100    1e-5 and a 0.1 us step in vco_step                                            %, 0.014 % on the schematic
                  Hz read
 N5     serious   While the comparators auto-zeroed, HI and LO    HI and LO are NOR gates with P1E, low     vco_cmp and vco_step_cmp at tt;     vco_cmp 8.4 mV and full-scale step 10.013 mV at tt,
                  rested at 0.3 to 2.4 V, so the logic's inputs   while the comparators auto-zero           chain slices; crossings             as before; vco_cmp at most 8.5 mV at the four

@@ -59,10 +59,11 @@ vco_recover) have no figure under sign-off, and each stands in `signoff/pending`
 VCO costs 90 to 160 s of CPU a simulated millisecond on the kit's model, so its benches run outside CI
 (`make whole`). On the kit's model, which has no Newton voltage limiting, the chain and iq stop with
 "Timestep too small" once an edge has forced the step below 1e-15 s (note "Whole channel: the time step
-collapses at edges"). Outside CI, on the kit's model, vco_fs gives 100.0 Hz at tt and fast, vco_dark no
-early event at tt, slow and fast, and vco_recover 12.9 and 14.3 ms at tt and fast; vco_fs and vco_recover
-stop at slow. The document "Whole-VCO and whole-channel
-runs" records each such run, failures too.
+collapses at edges"). Outside CI, on the kit's model, vco_fs gives 103.1 and 103.6 Hz at tt and fast on
+the drawn core, vco_dark no early event at tt, slow and fast on the schematic core, and vco_recover 12.9,
+11.5 and 14.3 ms at tt, slow and fast on the schematic core (slow with abstol 1e-10). vco_fs stopped at slow
+in three recorded attempts. The document "Whole-VCO and whole-channel runs" records each such run,
+failures too. The datasheet (`doc/datasheet.md`) gives the error budget and the curves.
 
 ## 2 Drawn core
 
@@ -92,12 +93,21 @@ to its end.
 | slow | 0.917 V | 91.74 Hz (91.75 Hz) | 499.84, 100.16, 499.84, 999.83 | 0.158 % | 8228 s |
 | fast | 0.914 V | 91.74 Hz (91.42 Hz) | 499.89, 100.11, 499.89, 999.88 | 0.327 % | 5909 s |
 
-The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 627 s of CPU).
+The drawn core raises the step by about 3 % (the datasheet's error budget). The chain on the drawn core,
+`make own BENCH=chain CORNER=tt` from a copy of the work tree of 2026-12-23 that carries the layout, gave
+the figures below at tt; slow and fast were not rerun on it.
+
+| Corner | Held signal | Rate (expected) | Cathodic, gap, anodic, Zero (us) | main figure (at most 20 %) | CPU |
+|---|---|---|---|---|---|
+| tt, drawn core | 0.918 V | 95.24 Hz (91.77 Hz) | 499.87, 100.13, 499.87, 999.86 | 3.47 % | 5212 s |
+
+The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 683 s of CPU on
+the drawn core, the same figure as on the schematic core).
 CI runs this iq deck on the stand-in at tt beside the sign-off (`make standin-iq`) and fails if the figure is
 missing or above the specification's 16 uA.
 The logic's gates are XSPICE, so only its port buffers draw from VDDD (7.5 nA). The document "Whole-VCO and
-whole-channel runs" gives the kit-model runs of the same decks, which stop at 550 us (tt), 2.04 ms (slow)
-and 250 us (fast).
+whole-channel runs" gives the kit-model runs of the same decks, which stop at 750 us (tt, drawn core),
+2.04 ms (slow) and 250 us (fast).
 
 ## 4 Commands
 
@@ -128,15 +138,16 @@ none.
 | chain, 28 ms, stand-in, tt | 5863 s of CPU (about 210 s a simulated ms) |
 | chain, 28 ms, stand-in, slow | 8228 s of CPU |
 | chain, 28 ms, stand-in, fast | 5909 s of CPU |
-| iq, 3.5 ms, stand-in, tt | 627 s of CPU |
+| chain, 28 ms, stand-in, tt, drawn core | 5212 s of CPU |
+| iq, 3.5 ms, stand-in, tt | 627 s of CPU (683 s on the drawn core) |
+| vco_fs, 33 ms, kit's model, tt and fast, drawn core | about 112 min of wall time each, machine loaded |
+| model bench, each corner | about 30 s of CPU |
+| seq_flow, both logic blocks | about 80 s of wall time on 2 cores |
 | vco_fs, 33 ms, kit's model, tt | about 78 min of wall time |
 | vco_recover, 25 ms, kit's model, tt | about 60 min of wall time |
 | vco_dark, 10.5 ms, kit's model, each corner | 20 to 37 min of wall time |
 
-The whole `.ci/run` on a clean clone of commit 9d1c120 took 3 min 1 s of wall time and 14 min of CPU on 8
-cores, with three long ngspice runs of this section beside it. Its sign-off took 128 s for the specification's
-rows and 47 s for the planted faults. The iq bench stops at 11 us on the kit's model, so CI runs no long
-transient.
+CI_TIME_PARAGRAPH
 
 ## 6 Tools
 

@@ -112,3 +112,16 @@ The rate counts whole clock cycles, 109 of 100 us between the two events, so 91.
 to the held signal's 91.8 Hz. The iq deck on the kit's model stopped at 11.0 us, also with abstol 1e-10; on
 the stand-in it gave 12.35 uA at tt (12.34 uA from VDD, 7.5 nA from VDDD, where only the logic's port buffers
 draw, since its gates are XSPICE), against 16 uA, in 627 s of CPU for 3.5 ms.
+
+### 4.1 On the drawn core
+
+With the layout key in the configuration, `make own BENCH=chain CORNER=tt` (from a copy of the work tree of
+2026-12-23 that carries the layout) first ran the deck on the kit's model, which stopped with its step
+collapsed at 750.2 us, and then on the stand-in, which ran all 28 ms: 0.918 V held, 95.24 Hz (105 clock
+cycles between the events) against the 91.77 Hz that 100 Hz per volt gives, a rate error of 3.47 %, phases
+of 499.87, 100.13, 499.87 and 999.86 us, so a main figure of 3.47 % against 20 % (stand-in figure), in
+5212 s of CPU. The drawn core's CS,on is about 3 % above 100 fF, which accounts for the rate error. Slow
+and fast were not rerun on the drawn core.
+
+In the CI run named in the README, the iq deck on the kit's model stopped at 450.2 us with the drawn core,
+and `make standin-iq` gave 12.35 uA at tt on the stand-in, in 683 s of CPU.
