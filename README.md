@@ -19,8 +19,12 @@ through an up shifter that VOK clamps to the reset state while VDDD is absent.
 ## 1 Results
 
 The table below is signoff's specification table from `signoff run signoff/pixel.toml`, run by
-`.ci/run` on a clean clone of commit 9d1c120 on 2026-12-23. Every figure comes from the schematic, with estimated wire
-loads. The rows that ask for the extracted VCO core are judged on its schematic until the core is drawn.
+`.ci/run` on a clean clone of commit a849a37 on 2026-12-23. Every bench that holds vco_core simulates the drawn
+core's extracted netlist (capacitance only). Rows whose bench holds nothing else are marked "met"; the others
+hold further blocks as schematics with estimated wire loads and are marked "met on the schematic". The same run
+gave SIGNOFF PASS for `signoff/vco_core.toml` (no DRC error, LVS match, step_nonlin met at tt, slow and
+fast), caught all six planted faults, and ended SIGNOFF OPEN for the channel with every failure on the
+pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -28,31 +32,34 @@ loads. The rows that ask for the extracted VCO core are judged on its schematic 
 | Whole channel at every corner: the same figure as main_tt | at most 20 |  | % |  |  |  | not measured |
 | Start-up: \|charge into the electrode\| from a supply ramp (vdd first, vddd late, 30 uA selected) through reset, before any VCO event | at most 0.15 | 1.9885e-05 | nC | slow | 1.5181e-05 | 1.9885e-05 | met on the schematic |
 | Full-scale frequency, 100 Hz range, 1.0 V signal, mean of two periods (extracted VCO core) | at least 80, at most 120 |  | Hz |  |  |  | not measured |
-| Integrator step charge, 100 Hz range over 50 Hz range, under mismatch (extracted VCO core) | at least 1.94, at most 2.06 | 2.0037 |  | tt sample 5 | 1.9973 | 2.0037 | met on the schematic |
-| Integrator step nonlinearity over 0.1 to 1.0 V, % of full-scale step, worse of both ranges (extracted VCO core) | at most 0.5 | 0.014322 | % | slow | 0.014274 | 0.014322 | met on the schematic |
+| Integrator step charge, 100 Hz range over 50 Hz range, under mismatch (extracted VCO core) | at least 1.94, at most 2.06 | 2.0084 |  | tt sample 1 | 1.9987 | 2.0084 | met |
+| Integrator step nonlinearity over 0.1 to 1.0 V, % of full-scale step, worse of both ranges (extracted VCO core) | at most 0.5 | 0.036625 | % | slow | 0.021872 | 0.036625 | met |
 | \|Hold droop\| over 100 ms at 70 C (schematic) | at most 10 | 0.10724 | mV | tt temp=70 | 0.03966 | 0.10724 | met on the schematic |
 | Sample-and-hold buffer phase margin, loaded by the VCO input (schematic) | at least 55 | 78.382 | deg | fast | 78.382 | 80.388 | met on the schematic |
-| Stability: integrator amplifier phase margin in its transfer-phase feedback (schematic) | at least 55 | 90.398 | deg | fast | 90.398 | 90.436 | met on the schematic |
-| \|Charge imbalance\| before Zero at 10 uA (isel=0) and 30 uA (isel=1), every corner (schematic) | at most 3 | 0.038791 | % | fast isel=1 | 0.0018267 | 0.038791 | met on the schematic |
-| \|Charge imbalance\| before Zero at 10 and 30 uA under mismatch at every corner (schematic) | at most 3 | 0.73189 | % | slow isel=0 sample 5 | 0.00016079 | 0.73189 | met on the schematic |
+| Stability: integrator amplifier phase margin in its transfer-phase feedback (schematic) | at least 55 | 89.01 | deg | fast | 89.01 | 89.407 | met |
+| \|Charge imbalance\| before Zero at 10 uA (isel=0) and 30 uA (isel=1), every corner (schematic) | at most 3 | 0.038768 | % | fast isel=1 | 0.0019044 | 0.038768 | met on the schematic |
+| \|Charge imbalance\| before Zero at 10 and 30 uA under mismatch at every corner (schematic) | at most 3 | 1.7297 | % | slow isel=1 sample 4 | 0.0048329 | 1.7297 | met on the schematic |
 | Quiescent current of vdd and vddd, reference branch included, electrode current excluded, from a transient (schematic) | at most 16 |  | uA |  |  |  | not measured |
-| Average-rate INL over 0.1 to 1.0 V, 100 Hz range, % of full scale (model) | at most 1 |  | % |  |  |  | not measured |
-| Average-rate INL over 0.1 to 1.0 V, 50 Hz range, % of full scale (model) | at most 1 |  | % |  |  |  | not measured |
-| \|Model full-scale frequency / transistor full-scale frequency - 1\|, 100 Hz range, same corner | at most 3 |  | % |  |  |  | not measured |
-| Stretch: INL at most 0.3 %, 100 Hz range (model) | at most 0.3 |  | % |  |  |  | not measured (stretch) |
-| Stretch: INL at most 0.3 %, 50 Hz range (model) | at most 0.3 |  | % |  |  |  | not measured (stretch) |
-| Stretch: range below full scale, 50 Hz range, over which the rate stays within 10 % of the linear fit (model) | at least 34 |  | dB |  |  |  | not measured (stretch) |
+| Average-rate INL over 0.1 to 1.0 V, 100 Hz range, % of full scale (model) | at most 1 | 0.050924 | % | slow | 0.029416 | 0.050924 | met on the schematic |
+| Average-rate INL over 0.1 to 1.0 V, 50 Hz range, % of full scale (model) | at most 1 | 0.022264 | % | slow | 0.010005 | 0.022264 | met on the schematic |
+| \|Model full-scale frequency / transistor full-scale frequency - 1\|, 100 Hz range, same corner | at most 3 | 0.13755 | % | fast | 0.075662 | 0.13755 | met on the schematic |
+| Stretch: INL at most 0.3 %, 100 Hz range (model) | at most 0.3 | 0.050924 | % | slow | 0.029416 | 0.050924 | met on the schematic (stretch) |
+| Stretch: INL at most 0.3 %, 50 Hz range (model) | at most 0.3 | 0.022264 | % | slow | 0.010005 | 0.022264 | met on the schematic (stretch) |
+| Stretch: range below full scale, 50 Hz range, over which the rate stays within 10 % of the linear fit (model) | at least 34 | 38.3 | dB | tt | 38.3 | 41.6 | met on the schematic (stretch) |
 | Sequencer self-checking bench: mismatches against its reference timing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs that are unknown (x or z) after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst routed setup slack at slow and fast Liberty corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst routed hold slack at slow and fast Liberty corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-routing violations of the sequencer's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst routed setup slack at slow and fast Liberty corners, 5 % derate | at least 0 | 999.54 | ns | tt | 999.54 | 999.54 | met |
+| Worst routed hold slack at slow and fast Liberty corners, 5 % derate | at least 0 | 0.1223 | ns | tt | 0.1223 | 0.1223 | met |
+| Detailed-routing violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Buffer \|VIN - HOLD\| over HOLD = 0.3 to 1.3 V (schematic) | at most 10 | 0.41038 | mV | fast | 0.18011 | 0.41038 | met on the schematic |
 | Worst distance of a comparator decision from its threshold, both comparators (schematic) | at most 20 | 12.306 | mV | fast | 4.4149 | 12.306 | met on the schematic |
 | 1 if an event comes before the end of the first sample after reset, with an empty hold capacitor (schematic) | at most 0 |  |  |  |  |  | not measured |
 | Time from full-scale light to the first event after a slightly negative signal held OUT near VLO (schematic) | at most 20 |  | ms |  |  |  | not measured |
-| Least gap between phase pairs at each switch's threshold (schematic) | at least 20 | 32.525 | ns | fast | 32.525 | 57.303 | met on the schematic |
-| \|Electrode charge\| when Zero opens after a 100 us reset at the end of a 30 uA cathodic phase (schematic, sequencer as logic) | at most 0.15 | 0.053483 | nC | slow | 0.0471 | 0.053483 | met on the schematic |
+| EVT's highest level from a supply ramp with VDDD 200 us late to 200 us after RSTN rises, full-scale light (drawn core extracted, other cells schematic) | at most 100 | 22.137 | mV | fast | 14.569 | 22.137 | met on the schematic |
+| \|OUT - VDARK\| while VDDD is late: the VOK-low state holds the integrator cleared (drawn core extracted, other cells schematic) | at most 10 | 0.10042 | mV | fast | 0.08098 | 0.10042 | met on the schematic |
+| \|Summing node - VDARK\| while VDDD is late (drawn core extracted, other cells schematic) | at most 10 | 0.10033 | mV | fast | 0.080916 | 0.10033 | met on the schematic |
+| Least gap between phase pairs at each switch's threshold (schematic) | at least 20 | 32.529 | ns | fast | 32.529 | 57.301 | met on the schematic |
+| \|Electrode charge\| when Zero opens after a 100 us reset at the end of a 30 uA cathodic phase (schematic, sequencer as logic) | at most 0.15 | 0.053464 | nC | slow | 0.047099 | 0.053464 | met on the schematic |
 
 The rows of the whole VCO and the whole channel (main_tt, main_all, fs_100, iq, dark_start and
 vco_recover) have no figure under sign-off, and each stands in `signoff/pending` with its reason. The whole
@@ -147,7 +154,10 @@ none.
 | vco_recover, 25 ms, kit's model, tt | about 60 min of wall time |
 | vco_dark, 10.5 ms, kit's model, each corner | 20 to 37 min of wall time |
 
-CI_TIME_PARAGRAPH
+The whole `.ci/run` on a clean clone of commit a849a37 took 13 min 38 s of wall time on 8 cores, with four
+long ngspice runs of the whole VCO beside it. Its sign-off took 30 s for the drawn core, 256 s for the
+specification's rows and 90 s for the planted faults; the stand-in iq run beside it took about 12 min on
+one core, of which 662 s were its own analysis, and set the wall time.
 
 ## 6 Tools
 
