@@ -108,7 +108,7 @@ the figures below at tt; slow and fast were not rerun on it.
 |---|---|---|---|---|---|
 | tt, drawn core | 0.918 V | 95.24 Hz (91.77 Hz) | 499.87, 100.13, 499.87, 999.86 | 3.47 % | 5212 s |
 
-The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 683 s of CPU on
+The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 662 s of CPU on
 the drawn core, the same figure as on the schematic core).
 CI runs this iq deck on the stand-in at tt beside the sign-off (`make standin-iq`) and fails if the figure is
 missing or above the specification's 16 uA.
@@ -146,7 +146,7 @@ none.
 | chain, 28 ms, stand-in, slow | 8228 s of CPU |
 | chain, 28 ms, stand-in, fast | 5909 s of CPU |
 | chain, 28 ms, stand-in, tt, drawn core | 5212 s of CPU |
-| iq, 3.5 ms, stand-in, tt | 627 s of CPU (683 s on the drawn core) |
+| iq, 3.5 ms, stand-in, tt | 627 s of CPU (662 s on the drawn core) |
 | vco_fs, 33 ms, kit's model, tt and fast, drawn core | about 112 min of wall time each, machine loaded |
 | model bench, each corner | about 30 s of CPU |
 | seq_flow, both logic blocks | about 80 s of wall time on 2 cores |
