@@ -26,6 +26,12 @@ the kit's model; each corner took 20 to 37 minutes of wall time on one core. The
 A run of commit 742ac89 (before HI and LO were held low in P1E) stopped with its step collapsed at
 2.40 ms at slow; the same bench on commit 8bfcce0 had given 0 at every corner.
 
+On the drawn core (extracted, capacitance only), `signoff sim whole/whole.toml vco_dark --corner
+tt,slow,fast -j 3` from a copy of the work tree of 2026-12-23 that carries the layout, kit's model: tt and
+fast gave early = 0, with EVT at most 59 nV and 2.7 uV before the sample ended. Slow stopped with its step
+collapsed at 800.2 us, with EVT at 2.1 nV and OUT at 1.2997 V until then, so it has no figure on the drawn
+core.
+
 ## 2 Full-scale rate (vco_fs, row fs_100)
 
 `signoff sim signoff/pixel.toml vco_fs --corner tt`, commit 65def26, 2026-12-23, reltol 1e-5: the run
