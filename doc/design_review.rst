@@ -19,11 +19,11 @@ R2     fatal     Five-transistor buffer could not raise the      Folded-cascode 
 R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.4 and 12.3 mV (tt, slow, fast) against 20 mV,
                                                                  zeroed                                                                        decisions read at the end of P2 (CI run named in the
                                                                                                                                                README)
-R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover (make whole): first event 12.9 ms (tt)
-                 signal                                                                                                                        and 14.3 ms (fast) after full scale on the schematic
-                                                                                                                                               core, and 11.5 ms at slow with abstol 1e-10 (note on
-                                                                                                                                               the slow stops), against 20 ms; runs outside CI
-                                                                                                                                               (listed)
+R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover (make whole): first event 12.60 ms (tt)
+                 signal                                                                                                                        and 14.00 ms (fast) after full scale on the drawn
+                                                                                                                                               core; 12.9, 11.5 and 14.3 ms (tt, slow, fast) on the
+                                                                                                                                               schematic core, slow with abstol 1e-10 (note on the
+                                                                                                                                               slow stops); against 20 ms; runs outside CI (listed)
 R5     serious   Inverting down shifter fired a pulse after      Non-inverting lvldn, EVT idles low        seq_tb reset case, lvl_check,       seq_tb met; EVT now leaves the logic directly; chain
                  reset                                                                                     chain                               open
 R6     fatal     Up shifters undefined while VDDD is absent      pwrok clamps every up-shifter output to   powerup at every corner             1.72e-5, 1.99e-5 and 1.52e-5 nC (tt, slow, fast)
@@ -56,8 +56,9 @@ S1     serious   A 100 us reset at the end of a 30 uA cathodic   Zero held for 6
 S2     serious   After power-up the empty hold capacitor reads   VCO held cleared until the first sample   vco_dark (own row dark_start)       vco_dark (make whole, work tree of 2026-12-23 with
                  above full scale, so a dark pixel stimulates    after reset has ended                                                         HI and LO held low in P1E): no event before the
                  at about 130 Hz                                                                                                               sample ends at tt, slow and fast, EVT at most 59 nV,
-                                                                                                                                               2.1 nV and 2.7 uV, OUT held at 1.300 V; runs outside
-                                                                                                                                               CI, so the row stays listed
+                                                                                                                                               2.1 nV and 2.7 uV, OUT held at 1.300 V; on the drawn
+                                                                                                                                               core early = 0 at tt and fast, slow stopped at 800
+                                                                                                                                               us; runs outside CI, so the row stays listed
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 
 The first whole circuit was then read as netlists and run, and the control of the VCO moved into the

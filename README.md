@@ -67,9 +67,10 @@ VCO costs 90 to 160 s of CPU a simulated millisecond on the kit's model, so its 
 (`make whole`). On the kit's model, which has no Newton voltage limiting, the chain and iq stop with
 "Timestep too small" once an edge has forced the step below 1e-15 s (note "Whole channel: the time step
 collapses at edges"). Outside CI, on the kit's model, vco_fs gives 103.1 and 103.6 Hz at tt and fast on
-the drawn core, vco_dark no early event at tt, slow and fast on the schematic core, and vco_recover 12.9,
-11.5 and 14.3 ms at tt, slow and fast on the schematic core (slow with abstol 1e-10). vco_fs stopped at slow
-in three recorded attempts. The document "Whole-VCO and whole-channel runs" records each such run,
+the drawn core, vco_dark no early event at tt, slow and fast on the schematic core and at tt and fast on
+the drawn core, and vco_recover 12.6 and 14.0 ms at tt and fast on the drawn core and 11.5 ms at slow on
+the schematic core (with abstol 1e-10). vco_fs stopped at slow in three recorded attempts, and vco_dark at
+slow on the drawn core. The document "Whole-VCO and whole-channel runs" records each such run,
 failures too. The datasheet (`doc/datasheet.md`) gives the error budget and the curves.
 
 ## 2 Drawn core

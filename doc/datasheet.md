@@ -110,7 +110,7 @@ Source column names a run outside CI. "Extracted" means the drawn vco_core's ext
 | EVT during power-up and reset, full-scale light | at most 100 mV | 22.1 mV | fast | extracted |
 | OUT and summing node while VDDD is late | at most 10 mV | 0.10 mV | fast | extracted |
 | No event before the first sample after reset | 0 | 0 at every corner (schematic core); 0 at tt and fast (drawn core) | all | kit's model, outside CI (make whole) |
-| First event after a negative signal | at most 20 ms | 14.3 ms | fast | schematic core, kit's model, outside CI (make whole); slow with abstol 1e-10 |
+| First event after a negative signal | at most 20 ms | 14.0 ms (drawn core, tt and fast); 14.3 ms (schematic core, every corner) | fast | kit's model, outside CI (make whole); slow on the schematic core with abstol 1e-10 |
 | Quiescent current, VDD and VDDD | at most 16 uA | 12.35 uA | tt | stand-in model, CI (make standin-iq) |
 | Least gap between phase pairs at the switch thresholds | at least 20 ns | 32.5 ns | fast | schematic |
 | Sequencer bench mismatches, unknown outputs after reset | 0 | 0, 0 | | logic |

@@ -91,6 +91,12 @@ The same option then stopped the bench at tt, at 1.90 ms on the schematic core a
 core, and at fast at 300 us on the drawn core, so the committed deck keeps its options and the slow
 figure is recorded as the note's attempt 2.
 
+On the drawn core (extracted, capacitance only), `signoff sim whole/whole.toml vco_recover --corner tt`
+and `--corner fast` from copies of the work tree of 2026-12-23 that carry the layout, kit's model, with the
+deck's own options: at tt OUT walked down to 0.9920 V and the first event came 12.60 ms after full scale
+started; at fast OUT reached 0.9887 V and the first event came 14.00 ms after, both against 20 ms. Slow
+was not rerun on the drawn core.
+
 ## 4 Whole channel (chain, rows main_tt and main_all) and quiescent current (iq)
 
 The note "Whole channel: the time step collapses at edges" holds the 0.5 ms and 1 ms slices that led to
