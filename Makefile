@@ -164,7 +164,8 @@ $(STANDIN_CORNERS:%=standin-%): standin-%: netlists $(OSDI)/.spiceinit
 
 # ---- Stand-in run in CI --------------------------------------------------------
 # iq at tt on the stand-in, held to the specification's iq row. The kit's
-# model stops this deck at 11 us, so the row's 'tool:' entry stays pending.
+# model stops this deck within its first millisecond, so the row's 'tool:'
+# entry stays pending. own runs that kit-model attempt first to assemble the deck.
 .PHONY: standin-iq
 standin-iq:
 	$(MAKE) own BENCH=iq CORNER=tt

@@ -7,8 +7,9 @@ vco_powerup: the VCO while VDD rises and VDDD comes 200 us late
 .include $ROOT/build/netlist/pwrok.spice
 .include $ROOT/spice/vco.spice
 
-* Tolerances as in vco_fs. abstol 1e-10 as in the chain: the supply ramps
-* force small steps, where the default 1e-12 A on source currents stalls.
+* Tolerances as in vco_fs, with abstol 1e-10 as in the chain, whose supply
+* ramp stopped with the default 1e-12 A on source currents. This deck was not
+* run without it.
 .option reltol=1e-5 xtrtol=7 abstol=1e-10
 
 * ---- Supplies and bias, VDDD 200 us late -------------------------------------

@@ -53,8 +53,8 @@ pending list.
 | Detailed-routing violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Buffer \|VIN - HOLD\| over HOLD = 0.3 to 1.3 V (schematic) | at most 10 | 0.41038 | mV | fast | 0.18011 | 0.41038 | met on the schematic |
 | Worst distance of a comparator decision from its threshold, both comparators (schematic) | at most 20 | 12.306 | mV | fast | 4.4149 | 12.306 | met on the schematic |
-| 1 if an event comes before the end of the first sample after reset, with an empty hold capacitor (schematic) | at most 0 |  |  |  |  |  | not measured |
-| Time from full-scale light to the first event after a slightly negative signal held OUT near VLO (schematic) | at most 20 |  | ms |  |  |  | not measured |
+| 1 if an event comes before the end of the first sample after reset, with an empty hold capacitor (drawn core extracted, other cells schematic) | at most 0 |  |  |  |  |  | not measured |
+| Time from full-scale light to the first event after a slightly negative signal held OUT near VLO (drawn core extracted, other cells schematic) | at most 20 |  | ms |  |  |  | not measured |
 | EVT's highest level from a supply ramp with VDDD 200 us late to 200 us after RSTN rises, full-scale light (drawn core extracted, other cells schematic) | at most 100 | 22.137 | mV | fast | 14.569 | 22.137 | met on the schematic |
 | \|OUT - VDARK\| while VDDD is late: the VOK-low state holds the integrator cleared (drawn core extracted, other cells schematic) | at most 10 | 0.10042 | mV | fast | 0.08098 | 0.10042 | met on the schematic |
 | \|Summing node - VDARK\| while VDDD is late (drawn core extracted, other cells schematic) | at most 10 | 0.10033 | mV | fast | 0.080916 | 0.10033 | met on the schematic |
