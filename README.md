@@ -19,7 +19,7 @@ through an up shifter that VOK clamps to the reset state while VDDD is absent.
 ## 1 Results
 
 The table below is signoff's specification table from `signoff run signoff/pixel.toml`, run by
-`.ci/run` on a clean clone of commit a849a37 on 2026-12-23. Every bench that holds vco_core simulates the drawn
+`.ci/run` on a clean clone of commit 971a6ac on 2026-12-23. Every bench that holds vco_core simulates the drawn
 core's extracted netlist (capacitance only). Rows whose bench holds nothing else are marked "met"; the others
 hold further blocks as schematics with estimated wire loads and are marked "met on the schematic". The same run
 gave SIGNOFF PASS for `signoff/vco_core.toml` (no DRC error, LVS match, step_nonlin met at tt, slow and
@@ -109,7 +109,7 @@ the figures below at tt; slow and fast were not rerun on it.
 |---|---|---|---|---|---|
 | tt, drawn core | 0.918 V | 95.24 Hz (91.77 Hz) | 499.87, 100.13, 499.87, 999.86 | 3.47 % | 5212 s |
 
-The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 662 s of CPU on
+The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 662 to 764 s of CPU on
 the drawn core, the same figure as on the schematic core).
 CI runs this iq deck on the stand-in at tt beside the sign-off (`make standin-iq`) and fails if the figure is
 missing or above the specification's 16 uA.
@@ -147,7 +147,7 @@ none.
 | chain, 28 ms, stand-in, slow | 8228 s of CPU |
 | chain, 28 ms, stand-in, fast | 5909 s of CPU |
 | chain, 28 ms, stand-in, tt, drawn core | 5212 s of CPU |
-| iq, 3.5 ms, stand-in, tt | 627 s of CPU (662 s on the drawn core) |
+| iq, 3.5 ms, stand-in, tt | 627 s of CPU (662 to 764 s on the drawn core, machine loaded) |
 | vco_fs, 33 ms, kit's model, tt and fast, drawn core | about 112 min of wall time each, machine loaded |
 | model bench, each corner | about 30 s of CPU |
 | seq_flow, both logic blocks | about 80 s of wall time on 2 cores |
@@ -155,10 +155,10 @@ none.
 | vco_recover, 25 ms, kit's model, tt | about 60 min of wall time |
 | vco_dark, 10.5 ms, kit's model, each corner | 20 to 37 min of wall time |
 
-The whole `.ci/run` on a clean clone of commit a849a37 took 13 min 38 s of wall time on 8 cores, with four
-long ngspice runs of the whole VCO beside it. Its sign-off took 30 s for the drawn core, 256 s for the
-specification's rows and 90 s for the planted faults; the stand-in iq run beside it took about 12 min on
-one core, of which 662 s were its own analysis, and set the wall time.
+The whole `.ci/run` on a clean clone of commit 971a6ac took 15 min 34 s of wall time on 8 cores, with one
+helper's ngspice runs beside it. Its sign-off took 22 s for the drawn core's row, 269 s for the
+specification's rows and 97 s for the planted faults. The stand-in iq run beside it took about 14 min on
+one core, of which 764 s were its own analysis, and set the wall time.
 
 ## 6 Tools
 

@@ -136,4 +136,4 @@ of 499.87, 100.13, 499.87 and 999.86 us, so a main figure of 3.47 % against 20 %
 and fast were not rerun on the drawn core.
 
 In the CI run named in the README, the iq deck on the kit's model stopped at 450.2 us with the drawn core,
-and `make standin-iq` gave 12.35 uA at tt on the stand-in, in 662 s of CPU.
+and `make standin-iq` gave 12.35 uA at tt on the stand-in, in 764 s of CPU (662 s in the run of a849a37).
