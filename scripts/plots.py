@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, ".")
-from pixel import measure
+from pixel import measure, model
 
 
 # ---- One biphasic pulse ------------------------------------------------------
@@ -30,12 +30,8 @@ def pulse(png, traces, labels):
 # ---- Rate against signal -----------------------------------------------------
 # The model bench prints model_<range>_s<mV>_hz and transistor_<range>_s<mV>_hz
 def rate(png, log):
-    figures = {}
     with open(log) as handle:
-        for line in handle:
-            parts = line.split("=")
-            if len(parts) == 2 and parts[0].strip().endswith("_hz"):
-                figures[parts[0].strip()] = float(parts[1])
+        figures = model.parse_figures(handle.read(), log)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for span, colour in ((100, "tab:blue"), (50, "tab:orange")):
         levels = sorted(int(name.split("_s")[1][:-3]) for name in figures
