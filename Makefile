@@ -185,7 +185,7 @@ crossings: netlists
 # ---- Whole VCO and channel ------------------------------------------------------
 # The long benches on the kit's model, outside CI. Results are kept in
 # doc/whole-runs.md, failures too.
-WHOLE_BENCHES ?= vco_fs vco_dark vco_recover chain
+WHOLE_BENCHES ?= vco_fs vco_recover chain
 WHOLE_CORNERS ?= tt,slow,fast
 WHOLE_JOBS    ?= 4
 

@@ -6,9 +6,16 @@ vco_dark: events before the first sample at a dark power-up
 .include $ROOT/build/netlist/vco_ctl_xspice.spice
 .include $ROOT/spice/vco.spice
 
-* Tolerances as in vco_fs but reltol 1e-5: at 1e-4 this deck stopped at
-* 1.55 ms on the kit's model (NaN at a P2 edge), and at 1e-5 it runs past it.
-.option reltol=1e-5 xtrtol=7
+* reltol 1e-5: at 1e-4 this deck stopped at 1.55 ms on the kit's model (NaN at
+* a P2 edge). The charge of the logic's and switches' small nodes sets the step
+* at each clock edge: chgtol 1e-13 (default 1e-14) and xtrtol 14 (trtol beside
+* the XSPICE logic, default 7) cut the time points by 55 % and moved the
+* integrator's step per cycle by under 0.7 uV of 10.1 mV against the default
+* (note "Whole VCO: where the run time goes", section 6). This deck then runs
+* at every corner in 12 to 17 min, where it took 25 to 37 and stopped at slow
+* on the drawn core. The same options stop vco_fs and vco_recover at tt within
+* 2 ms, so those decks keep xtrtol 7 and the default chgtol.
+.option reltol=1e-5 xtrtol=14 chgtol=1e-13
 
 * ---- Supplies and bias -------------------------------------------------------
 vdd VDD 0 {vdd}

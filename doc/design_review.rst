@@ -12,8 +12,9 @@ Id     Severity  Failing case                                    Fix            
 R1     fatal     Integrator stepped down, so OUT never reached   CS on VDARK in P1 and VIN in P2; CW to    vco_step signed step and window     On the drawn core (CI run named in the README):
                  VHI (0 Hz)                                      VSS in P1                                                                     +10.30, +10.24 and +10.36 mV a cycle at full scale
                                                                                                                                                and windows of -999.9/+998.3, -999.8/+998.6 and
-                                                                                                                                               -1000.1/+997.8 mV (tt, slow, fast); fs_100 met at tt
-                                                                                                                                               and fast outside CI, slow listed
+                                                                                                                                               -1000.1/+997.8 mV (tt, slow, fast); fs_100 met at
+                                                                                                                                               every corner outside CI, slow with looser step
+                                                                                                                                               control (listed, 'tool:')
 R2     fatal     Five-transistor buffer could not raise the      Folded-cascode OTA                        buf_dc at every corner              0.27, 0.18 and 0.41 mV (tt, slow, fast) against 10
                  follower gate                                                                                                                 mV
 R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.4 and 12.3 mV (tt, slow, fast) against 20 mV,
@@ -80,15 +81,18 @@ L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plat
                                                                                                                                                within 0.13 and 0.08 % of the model bench's
                                                                                                                                                transistor figures; on the schematic core 100.0 Hz
                                                                                                                                                at tt and fast; slow stopped in three recorded
-                                                                                                                                               attempts (listed, 'tool:'), 100.0 Hz on the stand-in
+                                                                                                                                               attempts with the deck's options and gave 102.56 Hz
+                                                                                                                                               with chgtol 1e-13 and xtrtol 14 (within 0.03 % of
+                                                                                                                                               its own step and window), options that stop tt
+                                                                                                                                               (listed, 'tool:')
 L3     serious   The window kicked the summing node 0.99 V and   Outer plate ramped by a 0.5 uA            vco_fs at slow: highest OUT,        vco_step on the drawn core: summing node within 73,
                  OUT to 3.28 V                                   bias-mirrored current, one step on the    summing node excursion              76 and 74 mV of VDARK (tt, slow, fast), and at most
                                                                  node per window                                                               99, 112 and 95 mV over 16 mismatch samples; vco_fs
                                                                                                                                                on the drawn core: OUT at most 2.334 V (tt) and
                                                                                                                                                2.486 V (fast), summing node within 76 and 78 mV; at
-                                                                                                                                               slow (attempt 2, schematic core, before its stop at
-                                                                                                                                               20.8 ms): OUT at most 2.188 V, summing node within
-                                                                                                                                               75 mV
+                                                                                                                                               slow (drawn core, chgtol 1e-13 and xtrtol 14): OUT
+                                                                                                                                               at most 2.191 V with VDD at 3.0 V, summing node
+                                                                                                                                               within 74 mV
 L4     serious   Global gear and reltol 1e-4 failed the VCO's    Options per bench with the reason beside  signoff notes no transient          No fallback in the CI run named in the README; the
                  operating point; benches took the transient     them; VCO benches start from the          fallback                            global option is gone
                  fallback                                        shifters' clamped reset state
@@ -148,9 +152,11 @@ N2     serious   Every up shifter kicked its output 0.15 to 0.5  Latch clamped t
                  V outside the rails at its edges, and a         pull-up into 150 to 200 fF on Y, MIM      tt, slow and fast                   -115/+69 mV and on a latch node -173 mV at tt;
                  floating pull-up node fell to -27.7 V as VOK    capacitors on the latch nodes                                                 driver mismatch 72 of 72; kicks and the floating
                  rose, which stopped the whole channel                                                                                         series node QE listed (lvl_rail_kicks)
-N3     serious   The whole VCO costs 90 to 160 s of CPU a        xtrtol restores trtol beside XSPICE;      CPU per simulated ms                Open (listed as vco_runtime)
-                 simulated millisecond (400 to 800 time points   long benches outside CI
-                 an edge over 280 devices)
+N3     serious   The whole VCO costs 90 to 160 s of CPU a        xtrtol restores trtol beside XSPICE;      CPU per simulated ms; the step per  Notes on the run time: 123 s a ms with the decks'
+                 simulated millisecond: about 880 time points    chgtol 1e-13 and xtrtol 14 in vco_dark,   cycle against the default options   options, 66 s with chgtol 1e-13 and xtrtol 14, which
+                 an edge over 280 devices, 94 % of them within   which then runs in CI; the longer         (1 ms of vco_fs at tt)              move the step by at most 0.61 uV of 10.1 mV; vco_fs
+                 5 us after a CLK edge, and no block carries     benches outside CI                                                            and vco_recover stop at tt with those options and
+                 the cost alone                                                                                                                keep theirs; open (listed as vco_runtime)
 N4     minor     The step nonlinearity of 0.32 % came from the   Range change after the last read; reltol  vco_step at every corner            0.037 % worst (slow) on the drawn core against 0.5
                  bench: its range changed inside the last 100    1e-5 and a 0.1 us step in vco_step                                            %, 0.014 % on the schematic
                  Hz read

@@ -91,7 +91,7 @@ Source column names a run outside CI. "Extracted" means the drawn vco_core's ext
 | Parameter | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Whole channel, rate and phase-width error at about 0.9 V | at most 20 % | 3.47 % at tt | tt | stand-in model, drawn core, outside CI (README section 3) |
-| Full-scale rate, 100 Hz range, 1.0 V, two periods | 80 to 120 Hz | 103.09 Hz (tt), 103.63 Hz (fast); slow not run to its end | tt, fast | extracted, kit's model, outside CI (make whole) |
+| Full-scale rate, 100 Hz range, 1.0 V, two periods | 80 to 120 Hz | 103.09 Hz (tt), 102.56 Hz (slow), 103.63 Hz (fast) | all | extracted, kit's model, outside CI (make whole); slow with chgtol 1e-13 and xtrtol 14 ("Whole-VCO and whole-channel runs", section 2) |
 | Range ratio of the step charge, 16 mismatch samples | 1.94 to 2.06 | 2.0084 | tt, sample 1 | extracted |
 | Step nonlinearity, 0.1 to 1.0 V | at most 0.5 % | 0.037 % | slow | extracted |
 | Average-rate INL, 100 Hz range | at most 1 % | 0.051 % | slow | model |
@@ -109,7 +109,7 @@ Source column names a run outside CI. "Extracted" means the drawn vco_core's ext
 | Electrode charge after a reset inside a pulse | at most 0.15 nC | 0.053 nC | slow | schematic, logic as gates |
 | EVT during power-up and reset, full-scale light | at most 100 mV | 22.1 mV | fast | extracted |
 | OUT and summing node while VDDD is late | at most 10 mV | 0.10 mV | fast | extracted |
-| No event before the first sample after reset | 0 | 0 at every corner (schematic core); 0 at tt and fast (drawn core) | all | kit's model, outside CI (make whole) |
+| No event before the first sample after reset | 0 | 0 at every corner | all | extracted, kit's model |
 | First event after a negative signal | at most 20 ms | 14.0 ms (drawn core, tt and fast); 14.3 ms (schematic core, every corner) | fast | kit's model, outside CI (make whole); slow on the schematic core with abstol 1e-10 |
 | Quiescent current, VDD and VDDD | at most 16 uA | 12.35 uA | tt | stand-in model, CI (make standin-iq) |
 | Least gap between phase pairs at the switch thresholds | at least 20 ns | 32.5 ns | fast | schematic |
@@ -200,9 +200,11 @@ Rows that stay open are listed in `signoff/pending`, each with its reason. They 
 - The whole-channel rows (main_tt, main_all) and the quiescent current (iq) on the kit's model. Its PSP 103
   has no Newton voltage limiting, and these decks stop with the time step collapsed below 1e-15 s at an
   edge. They run to their end on the stand-in, whose figures are given above and in the README.
-- The full-scale rate at slow. vco_fs stopped before its third event in three recorded attempts on the
-  kit's model, and gave 100.0 Hz on the stand-in (schematic core).
-- The whole-VCO rows (fs_100 at tt and fast, dark_start, vco_recover), met outside CI. The whole VCO costs
-  90 to 160 s of CPU a simulated millisecond on the kit's model, too long for CI.
+- The full-scale rate under sign-off. On the kit's model vco_fs stopped at slow in three recorded attempts
+  with its own options, and ran to its end there (102.56 Hz) only with looser step control that stops it
+  at tt, so no one deck carries all three corners.
+- The whole-VCO rows fs_100 (tt and fast) and vco_recover (tt and fast), met outside CI. The whole VCO
+  costs 65 to 160 s of CPU a simulated millisecond on the kit's model, too long for CI for all but vco_dark
+  (row dark_start), which runs in CI with looser step control checked against the default.
 - The up shifters' residual kicks of up to 0.17 V outside the rails, and the VCO power-up with a 20 us
   VDDD ramp, which stops on the kit's model and runs on the stand-in.

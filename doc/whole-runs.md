@@ -3,7 +3,7 @@
 These benches run the whole VCO (its logic as XSPICE gates behind kit port buffers, 13 up shifters, the
 down shifters, vco_core and vco_cmp) or the whole channel on the kit's MOS model. They cost 90 to 200 s of
 CPU a simulated millisecond, so they run outside CI from `whole/whole.toml` (`make whole`), and their rows
-stay in `signoff/pending`. Each figure below names the command, the commit or work tree and the date of its
+stay in `signoff/pending`. vco_dark, the shortest, now runs in CI with looser step control (section 1). Each figure below names the command, the commit or work tree and the date of its
 run. All are schematic figures at the corners of the specification. Runs on the stand-in model (the kit's
 PSP 103 with Newton voltage limiting, `make own`, `make standin`) are marked as stand-in figures.
 
@@ -31,6 +31,20 @@ tt,slow,fast -j 3` from a copy of the work tree of 2026-12-23 that carries the l
 fast gave early = 0, with EVT at most 59 nV and 2.7 uV before the sample ended. Slow stopped with its step
 collapsed at 800.2 us, with EVT at 2.1 nV and OUT at 1.2997 V until then, so it has no figure on the drawn
 core.
+
+With chgtol 1e-13 and xtrtol 14 in the deck (note "Whole VCO: where the run time goes", sections 6 and 7),
+`signoff sim whole/whole.toml vco_dark --corner <corner>` from a copy of the work tree of 2026-12-23 with the
+drawn core ran to its end at every corner, in 11.7, 16.7 and 11.5 minutes of wall time (tt, slow, fast) with
+up to eight runs on the machine:
+
+| Corner | early | Highest EVT before the sample | Highest OUT before the sample | OUT at 10.45 ms |
+|---|---|---|---|---|
+| tt | 0 | 59 nV | 1.2997 V | 1.3234 V |
+| slow | 0 | 2.1 nV | 1.2997 V | 1.3232 V |
+| fast | 0 | 2.7 uV | 1.2996 V | 1.3237 V |
+
+The row is met at every corner on the drawn core. vco_dark has since run in CI with these options, from
+signoff/vco.toml, so its row is signed off there and no longer listed.
 
 ## 2 Full-scale rate (vco_fs, row fs_100)
 
@@ -75,6 +89,20 @@ slow: the step collapses in vco_fs and vco_recover"): at 9.20 ms with the deck's
 abstol 1e-10, and at 21.70 ms with abstol 1e-10 and gear. The stand-in model ran the deck with abstol
 1e-10 to its end at slow and gave 100.0 Hz on the schematic core (stand-in figure), with OUT at most
 2.188 V and the summing node within 75.3 mV of VDARK.
+
+A fourth attempt at slow, on the drawn core, added chgtol 1e-13 and xtrtol 14 to the deck's options (note
+"Whole VCO: where the run time goes", sections 6 and 7): `signoff sim whole/whole.toml vco_fs --corner
+slow` from a copy of the work tree of 2026-12-23, kit's model. It ran to its end in 54 minutes of wall time:
+
+| Corner | f_hz | Rate from the run's step and window | Step | Window | Highest OUT | Summing node excursion | Result |
+|---|---|---|---|---|---|---|---|
+| slow | 102.56 | 102.53 Hz | 10.241 mV | -998.9 mV | 2.191 V | 73.6 mV | met (80 to 120 Hz) |
+
+The events came at 8.60 and 28.10 ms, and the mean of two periods is within 0.03 % of the rate from the
+run's own step and window and within 0.15 % of the model bench's transistor figure at slow (102.41 Hz, CI
+run of commit 971a6ac). The same options stopped this deck at tt at 1.60 ms, so fs_100 is now met at every
+corner on the kit's model outside CI, but no one option set carries the deck through all three corners,
+and the row stays listed with a 'tool:' reason.
 
 ## 3 Recovery from a negative signal (vco_recover, row vco_recover)
 

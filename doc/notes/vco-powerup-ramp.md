@@ -27,3 +27,25 @@ its bias currents start at 20 us, once VDD is up, as a bias generator's would. R
 ramping with VDD and the schematic core. The
 20 us ramp stays listed in `signoff/pending` (vco_powerup_ramp) with the stand-in's figures, since the
 circuit holds the same state on both models.
+
+## 4 The 20 us ramp on the drawn core
+
+The 20 us VDDD ramp (220 to 240 us) was run again on the drawn core, extracted, with the bias starting
+after VDD as in run 5, through `signoff sim signoff/pixel.toml vco_powerup` from copies of the work tree
+of 2026-12-23 with only the VDDD source and the option line changed. The deck's options are reltol 1e-5,
+xtrtol 7 and abstol 1e-10.
+
+| Run | Options | tt | slow | fast |
+|---|---|---|---|---|
+| 6 | the deck's | EVT 19.86 mV, OUT within 0.087 mV | EVT 30.29 mV, OUT within 0.081 mV | stops at 232.1 us |
+| 7 | xtrtol 14, chgtol 1e-13 | EVT 19.86 mV, OUT within 0.095 mV | EVT 30.29 mV, OUT within 0.077 mV | stops at 21.7 us, as the bias starts |
+| 8 | abstol 1e-9 | | | stops at 232.6 us |
+| 9 | xtrtol 14 | | | stops at 21.7 us |
+| 10 | method gear | stops at 233.9 us | EVT 28.45 mV, OUT within 0.077 mV | EVT 29.20 mV, OUT within 0.098 mV |
+
+Every run that reached its end met the three rows with a wide margin (100 mV, 10 mV and 10 mV), and VOK
+rose at VDDD = 0.84 to 0.96 V. Each option set that carried one corner through the ramp stopped another,
+at the detector's switching (232 to 234 us) or as the bias starts. The 20 us ramp therefore stays listed
+with a 'tool:' reason after these five recorded attempts, and the bench keeps the 1 us ramp, which runs at
+every corner with the deck's options.
+

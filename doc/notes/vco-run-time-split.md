@@ -98,3 +98,56 @@ was not run as a pair. A change of the time-step options (xtrtol 14 or chgtol 1e
 accuracy checked against the baseline before any bench used it. Reaching about 9 s a millisecond would
 take a cheaper model of the switching parts, or fewer nodes switching at each edge, and neither was run
 here.
+
+## 6 Option runs with the step checked
+
+The charge tolerance and xtrtol were then run again, each with OUT and the summing node written over the
+whole run, and OUT was read 1 us before each of the 20 CLK edges from 100 us to 1.1 ms. The integrator's
+step per cycle (10.121 mV at full-scale light, with 0.172 mV of window ramp in the other half-cycle) was
+compared with a new baseline run of the assembled deck, which gave the same counts as `base` above. Same
+method as section 2, run on 2026-12-23 with the machine's load between 2 and 6.
+
+| Run | Change | CPU (s) | Accepted | Rejected | Iterations | Largest step change (uV) | Summing node's largest excursion (mV) | Reached 1.1 ms |
+|---|---|---|---|---|---|---|---|---|
+| base3     | as assembled                          | 122.9 | 17675 | 7201 | 88150 | -    | 76.68 | yes |
+| c13       | chgtol=1e-13                          |  77.3 |  9655 | 3812 | 56048 | 0.69 | 76.72 | yes |
+| c13x14    | chgtol=1e-13, xtrtol=14               |  66.2 |  7570 | 2999 | 46513 | 0.61 | 76.65 | yes |
+| c13x14i40 | c13x14 with itl4=40                   |  65.7 |  7570 | 2999 | 46513 | 0.61 | 76.65 | yes |
+| c13x28    | chgtol=1e-13, xtrtol=28               |  52.4 |  6003 | 2192 | 38910 | 1.65 | 76.71 | yes |
+| c3x14     | chgtol=3e-13, xtrtol=14               |  49.5 |  5507 | 1898 | 36393 | 3.65 | 76.81 | yes |
+| c13x14r3  | c13x14 with reltol=3e-5               |   -   |   -   |   -  |   -   | -    | -     | no, stopped at 0.200 ms |
+
+- chgtol 1e-13 with xtrtol 14 takes 43 % of the baseline's time points and 54 % of its CPU, and moves
+  the step per cycle by at most 0.61 uV, 0.006 % of the 10.1 mV step. That is well below the 0.5 % of
+  step nonlinearity that the specification allows and the 0.14 % by which the model and the transistors
+  agree.
+- Looser settings cost accuracy faster than they save time: xtrtol 28 moves the step by 1.65 uV and
+  chgtol 3e-13 by 3.65 uV. reltol 3e-5 stopped at 0.2 ms, as reltol 1e-4 had stopped vco_fs and
+  vco_dark before.
+- itl4 changes nothing, so the rejected points are rejected for truncation error, not for Newton
+  iterations that failed to converge.
+- Nearly all of the CPU is device evaluation: in c13x14, 61 of the 72 s went to loading the matrix,
+  6.4 s to factoring and 2.5 s to solving it. A faster sparse solver would not change the picture.
+
+chgtol 1e-13 with xtrtol 14 still costs about 65 s of CPU a millisecond, seven times the 9 s that the
+architecture's budget for vco_fs allows, so vco_runtime stays open.
+
+## 7 The options on the whole benches
+
+The whole-VCO and whole-channel decks were then run with chgtol 1e-13 and xtrtol 14 added to their own
+options, on the kit's model, each through `signoff sim` from a copy of the work tree of 2026-12-23 with the
+drawn core:
+
+| Deck | tt | slow | fast |
+|---|---|---|---|
+| vco_dark | runs to its end, early = 0 (11.7 min of wall time) | runs to its end, early = 0 (16.7 min) | runs to its end, early = 0 (11.5 min) |
+| vco_fs | stops at 1.60 ms | see the document on whole-VCO runs | |
+| vco_recover | stops at 1.00 ms | stops at 7.10 ms | stops at 1.55 ms |
+| chain (with abstol 1e-10) | stops at 0.90 us, in the supply ramp | | |
+| iq (with abstol 1e-10) | stops at 2.35 us, in the supply ramp | | |
+
+With the decks' own options vco_fs and vco_recover run to their ends at tt and fast, and vco_dark had
+stopped at slow on the drawn core (800 us). So the options are kept in vco_dark alone, which then runs
+in CI at every corner, and the other decks keep theirs. vco_dark holds the integrator cleared for its
+first 10 ms, so its edges move fewer nodes than those of the running VCO; that is the likely reason that
+the looser step control holds there and not in the others, but it was not tested further.

@@ -12,15 +12,20 @@ forced below 1e-15 s at an edge, where the default abstol of 1e-12 A on source c
 
 Each attempt is `signoff sim whole/whole.toml BENCH --corner slow` on the kit's model, from a copy of the
 work tree with only the deck's `.option` line changed, run on 2026-12-23. The schematic core was used
-(the drawn core came later the same day).
+(the drawn core came later the same day) except where a row names the drawn core (extracted, capacitance
+only).
 
 | Bench | Attempt | Options beyond reltol 1e-5 and xtrtol 7 | Result |
 |---|---|---|---|
 | vco_fs | 1 | none | stops at 9.20 ms, before the first event |
 | vco_fs | 2 | abstol 1e-10 | stops at 20.80 ms on VDARK, after the first two events (8.80 ms and about 18.8 ms), before the third |
 | vco_fs | 3 | abstol 1e-10, method gear | stops at 21.70 ms, cause unrecorded, again before the third event |
+| vco_fs | 4 (drawn core) | chgtol 1e-13, xtrtol 14 | runs to its end: 102.56 Hz, against 102.53 Hz from its own step and window |
 | vco_recover | 1 | none | stops at 500.2 us |
 | vco_recover | 2 | abstol 1e-10 | runs to its end: first event 11.50 ms after full scale, OUT held at 1.0028 V |
+| vco_recover | 3 (drawn core) | none | stops at 5.40 ms |
+| vco_recover | 4 (drawn core) | abstol 1e-10 | stops at 2.70 ms |
+| vco_recover | 5 (drawn core) | chgtol 1e-13, xtrtol 14 | stops at 7.10 ms |
 
 abstol 1e-10 was then tried at tt and fast. It stopped vco_recover at tt at 1.90 ms on the schematic core
 and at 200 us on the drawn core, and at fast at 300 us on the drawn core, where the deck's own options ran
