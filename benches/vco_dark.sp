@@ -9,7 +9,7 @@ vco_dark: events before the first sample at a dark power-up
 * reltol 1e-5: at 1e-4 this deck stopped at 1.55 ms on the kit's model (NaN at
 * a P2 edge). The charge of the logic's and switches' small nodes sets the step
 * at each clock edge: chgtol 1e-13 (default 1e-14) and xtrtol 14 (trtol beside
-* the XSPICE logic, default 7) cut the time points by 55 % and moved the
+* the XSPICE logic, default 7) cut the time points by 57 % and moved the
 * integrator's step per cycle by under 0.7 uV of 10.1 mV against the default
 * (note "Whole VCO: where the run time goes", section 6). This deck then runs
 * at every corner in 12 to 17 min, where it took 25 to 37 and stopped at slow

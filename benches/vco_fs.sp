@@ -11,6 +11,9 @@ vco_fs: full-scale rate, 100 Hz range, mean of two periods
 * 24.4 ms on the kit's model (NaN), and vco_dark at 1.55 ms; at 1e-5 vco_dark
 * runs to its end. ngspice cuts trtol to 1 beside XSPICE devices, which
 * triples the time steps at every clock edge; xtrtol restores the default 7.
+* chgtol 1e-13 with xtrtol 14, as in vco_dark, carried this deck to its end at
+* slow (102.56 Hz), where the options below stop it, but stopped it at tt at
+* 1.60 ms (document "Whole-VCO and whole-channel runs", section 2).
 .option reltol=1e-5 xtrtol=7
 
 * ---- Supplies and bias -------------------------------------------------------

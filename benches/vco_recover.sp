@@ -6,8 +6,12 @@ vco_recover: first event after a slightly negative signal
 .include $ROOT/build/netlist/vco_ctl_xspice.spice
 .include $ROOT/spice/vco.spice
 
-* Tolerances as in vco_dark: at reltol 1e-4 vco_dark stopped at 1.55 ms on the
-* kit's model (NaN at a P2 edge), and at 1e-5 it runs past it.
+* reltol 1e-5: at reltol 1e-4 vco_dark stopped at 1.55 ms on the kit's model
+* (NaN at a P2 edge), and at 1e-5 it runs past it. xtrtol restores trtol beside
+* the XSPICE logic. vco_dark's chgtol 1e-13 and xtrtol 14 stop this deck at tt
+* (1.00 ms) and fast (1.55 ms), and abstol 1e-10 stops it at tt and fast on
+* the drawn core (note "Whole VCO at slow: the step collapses in vco_fs and
+* vco_recover"), so it keeps these options, which stop it at slow.
 .option reltol=1e-5 xtrtol=7
 
 * ---- Supplies and bias -------------------------------------------------------
