@@ -54,12 +54,11 @@ Id     Severity  Failing case                                    Fix            
 S1     serious   A 100 us reset at the end of a 30 uA cathodic   Zero held for 60 cycles after RSTN        reset_pulse at every corner (own    0.049, 0.054 and 0.047 nC (tt, slow, fast); the
                  phase left about 13.7 nC, because Zero ended    rises, events held until then             row reset_in_pulse, at most 0.15    planted fault reset_without_hold is caught
                  with the reset                                                                            nC)
-S2     serious   After power-up the empty hold capacitor reads   VCO held cleared until the first sample   vco_dark (own row dark_start)       vco_dark (make whole, work tree of 2026-12-23 with
-                 above full scale, so a dark pixel stimulates    after reset has ended                                                         HI and LO held low in P1E): no event before the
-                 at about 130 Hz                                                                                                               sample ends at tt, slow and fast, EVT at most 59 nV,
-                                                                                                                                               2.1 nV and 2.7 uV, OUT held at 1.300 V; on the drawn
-                                                                                                                                               core early = 0 at tt and fast, slow stopped at 800
-                                                                                                                                               us; runs outside CI, so the row stays listed
+S2     serious   After power-up the empty hold capacitor reads   VCO held cleared until the first sample   vco_dark (own row dark_start)       vco_dark in the CI run named in the README (drawn
+                 above full scale, so a dark pixel stimulates    after reset has ended                                                         core, chgtol 1e-13 and xtrtol 14): no event before
+                 at about 130 Hz                                                                                                               the sample ends at tt, slow and fast, EVT at most 59
+                                                                                                                                               nV, 2.1 nV and 2.7 uV, OUT held at 1.2997 V; row
+                                                                                                                                               met, no longer listed
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 
 The first whole circuit was then read as netlists and run, and the control of the VCO moved into the
@@ -70,11 +69,11 @@ shifters were rebuilt to it, and the results below are for the rebuilt cells.
 Id     Severity  Failing case                                    Fix                                       Test or run                         Result
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 L1     fatal     CLR set the event latch, so EVTH was high       The logic's clear resets the event        Logic bench clear cases; vco_dark;  Logic bench: 0 failures; vco_dark at tt, slow and
-                 through every reset                             register, WDN and WUP asynchronously      vco_powerup; chain in the dark      fast: EVT at most 59 nV, 2.1 nV and 2.7 uV through
-                                                                                                                                               reset (work tree of 2026-12-23); vco_powerup with
-                                                                                                                                               the drawn core (own row powerup_evt): EVT at most
-                                                                                                                                               14.6, 18.5 and 22.1 mV from the supply ramp through
-                                                                                                                                               reset (tt, slow, fast)
+                 through every reset                             register, WDN and WUP asynchronously      vco_powerup; chain in the dark      fast on the drawn core: EVT at most 59 nV, 2.1 nV
+                                                                                                                                               and 2.7 uV through reset (CI run named in the
+                                                                                                                                               README); vco_powerup with the drawn core (own row
+                                                                                                                                               powerup_evt): EVT at most 14.6, 18.5 and 22.1 mV
+                                                                                                                                               from the supply ramp through reset (tt, slow, fast)
 L2     serious   CW joined the summing node every cycle: 95.2    CW's inner plate on the node only in      vco_fs within 1 % of the rate from  vco_fs (make whole) on the drawn core: 103.09 and
                  Hz against 99.5 Hz, and the OTA offset times    window cycles (WIN)                       vco_step                            103.63 Hz at tt and fast, within 0.04 and 0.01 % of
                  77                                                                                                                            the rate from each run's own step and window and

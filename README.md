@@ -19,7 +19,7 @@ through an up shifter that VOK clamps to the reset state while VDDD is absent.
 ## 1 Results
 
 The table below is signoff's specification table from `signoff run signoff/pixel.toml`, run by
-`.ci/run` on a clean clone of commit 971a6ac on 2026-12-23. Every bench that holds vco_core simulates the drawn
+`.ci/run` on a clean clone of commit 78e6758 on 2026-12-23. Every bench that holds vco_core simulates the drawn
 core's extracted netlist (capacitance only). Rows whose bench holds nothing else are marked "met"; the others
 hold further blocks as schematics with estimated wire loads and are marked "met on the schematic". The same run
 gave SIGNOFF PASS for `signoff/vco_core.toml` (no DRC error, LVS match, step_nonlin met at tt, slow and
@@ -53,7 +53,7 @@ pending list.
 | Detailed-routing violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Buffer \|VIN - HOLD\| over HOLD = 0.3 to 1.3 V (schematic) | at most 10 | 0.41038 | mV | fast | 0.18011 | 0.41038 | met on the schematic |
 | Worst distance of a comparator decision from its threshold, both comparators (schematic) | at most 20 | 12.306 | mV | fast | 4.4149 | 12.306 | met on the schematic |
-| 1 if an event comes before the end of the first sample after reset, with an empty hold capacitor (drawn core extracted, other cells schematic) | at most 0 |  |  |  |  |  | not measured |
+| 1 if an event comes before the end of the first sample after reset, with an empty hold capacitor (drawn core extracted, other cells schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Time from full-scale light to the first event after a slightly negative signal held OUT near VLO (drawn core extracted, other cells schematic) | at most 20 |  | ms |  |  |  | not measured |
 | EVT's highest level from a supply ramp with VDDD 200 us late to 200 us after RSTN rises, full-scale light (drawn core extracted, other cells schematic) | at most 100 | 22.137 | mV | fast | 14.569 | 22.137 | met on the schematic |
 | \|OUT - VDARK\| while VDDD is late: the VOK-low state holds the integrator cleared (drawn core extracted, other cells schematic) | at most 10 | 0.10042 | mV | fast | 0.08098 | 0.10042 | met on the schematic |
@@ -61,17 +61,20 @@ pending list.
 | Least gap between phase pairs at each switch's threshold (schematic) | at least 20 | 32.529 | ns | fast | 32.529 | 57.301 | met on the schematic |
 | \|Electrode charge\| when Zero opens after a 100 us reset at the end of a 30 uA cathodic phase (schematic, sequencer as logic) | at most 0.15 | 0.053464 | nC | slow | 0.047099 | 0.053464 | met on the schematic |
 
-The rows of the whole VCO and the whole channel (main_tt, main_all, fs_100, iq, dark_start and
-vco_recover) have no figure under sign-off, and each stands in `signoff/pending` with its reason. The whole
-VCO costs 90 to 160 s of CPU a simulated millisecond on the kit's model, so its benches run outside CI
-(`make whole`). On the kit's model, which has no Newton voltage limiting, the chain and iq stop with
-"Timestep too small" once an edge has forced the step below 1e-15 s (note "Whole channel: the time step
-collapses at edges"). Outside CI, on the kit's model, vco_fs gives 103.1 and 103.6 Hz at tt and fast on
-the drawn core, vco_dark no early event at tt, slow and fast on the schematic core and at tt and fast on
-the drawn core, and vco_recover 12.6 and 14.0 ms at tt and fast on the drawn core and 11.5 ms at slow on
-the schematic core (with abstol 1e-10). vco_fs stopped at slow in three recorded attempts, and vco_dark at
-slow on the drawn core. The document "Whole-VCO and whole-channel runs" records each such run,
-failures too. The datasheet (`doc/datasheet.md`) gives the error budget and the curves.
+The whole VCO's dark start (vco_dark, row dark_start) now runs in the sign-off at tt, slow and fast, with
+looser step control (chgtol 1e-13, xtrtol 14) that moved the integrator's step per cycle by at most 0.61 uV
+of 10.1 mV against the default options (note "Whole VCO: where the run time goes", section 6). The other
+rows of the whole VCO and the whole channel (main_tt, main_all, fs_100, iq and vco_recover) have no figure
+under sign-off, and each stands in `signoff/pending` with a 'tool:' reason. The whole VCO costs 65 to 160 s
+of CPU a simulated millisecond on the kit's model, so those benches run outside CI (`make whole`). On the
+kit's model, which has no Newton voltage limiting, the chain and iq stop with "Timestep too small" once an
+edge has forced the step below 1e-15 s (note "Whole channel: the time step collapses at edges"), and no one
+option set carries vco_fs or vco_recover through all three corners. Outside CI, on the kit's model and the
+drawn core, vco_fs gives 103.09, 102.56 and 103.63 Hz at tt, slow and fast (slow with the looser step
+control, which stops tt), and vco_recover 12.60 and 14.00 ms at tt and fast; at slow vco_recover stopped in
+three recorded attempts on the drawn core and gave 11.5 ms on the schematic core (with abstol 1e-10). The
+document "Whole-VCO and whole-channel runs" records each such run, failures too. The datasheet
+(`doc/datasheet.md`) gives the error budget and the curves.
 
 ## 2 Drawn core
 
@@ -128,7 +131,7 @@ The test command is `make test` (the Python tests). One bench at one corner runs
 
 | Command | What it runs | Record |
 |---|---|---|
-| `make whole` | vco_fs, vco_dark, vco_recover and chain on the kit's model | "Whole-VCO and whole-channel runs" |
+| `make whole` | vco_fs, vco_recover and chain on the kit's model | "Whole-VCO and whole-channel runs" |
 | `make -j3 standin` | the chain on the stand-in model at tt, slow and fast | section 3 above |
 | `make standin-iq` | iq on the stand-in model at tt, also run by CI | section 3 above |
 | `make layout`, `make layout-png` | the drawn core's GDS and its picture | section 2 above |
@@ -153,12 +156,14 @@ none.
 | seq_flow, both logic blocks | about 80 s of wall time on 2 cores |
 | vco_fs, 33 ms, kit's model, tt | about 78 min of wall time |
 | vco_recover, 25 ms, kit's model, tt | about 60 min of wall time |
-| vco_dark, 10.5 ms, kit's model, each corner | 20 to 37 min of wall time |
+| vco_dark, 10.5 ms, kit's model, each corner, deck's options before chgtol 1e-13 and xtrtol 14 | 20 to 37 min of wall time |
+| vco_dark, 10.5 ms, kit's model, each corner, in the CI run of commit 78e6758 | 12.3, 17.7 and 12.2 min of wall time (tt, slow, fast) |
+| vco_fs, 33 ms, kit's model, slow, drawn core, chgtol 1e-13 and xtrtol 14 | about 54 min of wall time |
 
-The whole `.ci/run` on a clean clone of commit 971a6ac took 15 min 34 s of wall time on 8 cores, with one
-helper's ngspice runs beside it. Its sign-off took 22 s for the drawn core's row, 269 s for the
-specification's rows and 97 s for the planted faults. The stand-in iq run beside it took about 14 min on
-one core, of which 764 s were its own analysis, and set the wall time.
+The whole `.ci/run` on a clean clone of commit 78e6758 (empty HOME) took 21 min 54 s of wall time on 8
+cores, with four ngspice runs outside CI beside it (the stand-in chain at slow and fast, and vco_recover at
+slow on both models). Its sign-off took 1196 s for the specification's rows, set by vco_dark at slow, and
+89 s for the planted faults. The stand-in iq run beside it gave 12.35 uA.
 
 ## 6 Tools
 

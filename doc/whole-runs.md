@@ -122,8 +122,21 @@ figure is recorded as the note's attempt 2.
 On the drawn core (extracted, capacitance only), `signoff sim whole/whole.toml vco_recover --corner tt`
 and `--corner fast` from copies of the work tree of 2026-12-23 that carry the layout, kit's model, with the
 deck's own options: at tt OUT walked down to 0.9920 V and the first event came 12.60 ms after full scale
-started; at fast OUT reached 0.9887 V and the first event came 14.00 ms after, both against 20 ms. Slow
-was not rerun on the drawn core.
+started; at fast OUT reached 0.9887 V and the first event came 14.00 ms after, both against 20 ms.
+
+At slow on the drawn core, `signoff sim whole/whole.toml vco_recover --corner slow` from copies of the work
+tree of 2026-12-23 with only the option line changed, kit's model:
+
+| Options beyond reltol 1e-5 and xtrtol 7 | Result at slow |
+|---|---|
+| none (the deck's) | stops at 5.40 ms |
+| abstol 1e-10 | stops at 2.70 ms |
+| chgtol 1e-13, xtrtol 14 in place of 7 | stops at 7.10 ms |
+| method gear | runs to its end: OUT walked down to 0.9943 V, first event 11.30 ms after full scale, against 20 ms (1 h 53 min of wall time) |
+
+The stand-in model with the deck's own options (`make own BENCH=vco_recover CORNER=slow`, same day, drawn
+core) gave the same 11.30 ms and 0.9943 V (stand-in figures). chgtol 1e-13 with xtrtol 14 stopped the deck
+at tt at 1.00 ms and at fast at 1.55 ms.
 
 ## 4 Whole channel (chain, rows main_tt and main_all) and quiescent current (iq)
 

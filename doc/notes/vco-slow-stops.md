@@ -26,6 +26,7 @@ only).
 | vco_recover | 3 (drawn core) | none | stops at 5.40 ms |
 | vco_recover | 4 (drawn core) | abstol 1e-10 | stops at 2.70 ms |
 | vco_recover | 5 (drawn core) | chgtol 1e-13, xtrtol 14 | stops at 7.10 ms |
+| vco_recover | 6 (drawn core) | method gear | runs to its end: first event 11.30 ms after full scale, OUT held at 0.9943 V (1 h 53 min of wall time) |
 
 abstol 1e-10 was then tried at tt and fast. It stopped vco_recover at tt at 1.90 ms on the schematic core
 and at 200 us on the drawn core, and at fast at 300 us on the drawn core, where the deck's own options ran
@@ -41,7 +42,13 @@ and the summing node within 75.3 mV of VDARK. These are stand-in figures.
 
 ## 3 Fix
 
-The vco_recover deck keeps its options, since abstol 1e-10 stops it at tt and fast, and its slow figure is
-attempt 2's. vco_fs also keeps its options, since neither abstol nor gear carried it past its third event at slow on the kit's
-model. After three recorded attempts its slow figure stays pending with a 'tool:' reason, and the stand-in
-figure stands beside it.
+vco_fs keeps its options. Neither abstol nor gear carried it past its third event at slow on the schematic
+core, and chgtol 1e-13 with xtrtol 14, which carried it to its end at slow on the drawn core (attempt 4,
+102.56 Hz), stop it at tt at 1.60 ms. No one deck therefore runs all three corners, and fs_100 stays
+pending with a 'tool:' reason, with the figures of each corner beside it.
+
+vco_recover at slow on the drawn core stopped in three recorded attempts (3 to 5) and ran to its end with
+gear integration (attempt 6): 11.30 ms against 20 ms, the same figure as the stand-in model gives with the
+deck's own options (`make own BENCH=vco_recover CORNER=slow`, stand-in figure: 11.30 ms, OUT held at
+0.9943 V). Whether gear also carries tt and fast is in the document on whole-VCO and whole-channel runs,
+section 3.
