@@ -95,8 +95,8 @@ These are stand-in figures, not sign-off figures: the whole channel on a copy of
 Newton voltage limiting (`models/psp103-limiting.patch`, built from the kit's own source), outside signoff.
 `make -j3 standin` runs `make own BENCH=chain CORNER=<corner>` at tt, slow and fast. The figures below come
 from ngspice runs, on 2026-12-23, of the decks that the `own` target assembled from the sources that commit
-9d1c120 carries, with the same options; `make standin` itself was written afterwards and has not been run
-to its end.
+9d1c120 carries, with the same options (schematic core); `make standin` itself was written afterwards, and
+its first run to its end is the slow and fast pair on the drawn core below.
 
 | Corner | Held signal | Rate (expected) | Cathodic, gap, anodic, Zero (us) | main figure (at most 20 %) | CPU |
 |---|---|---|---|---|---|
@@ -106,11 +106,14 @@ to its end.
 
 The drawn core raises the step by about 3 % (the datasheet's error budget). The chain on the drawn core,
 `make own BENCH=chain CORNER=tt` from a copy of the work tree of 2026-12-23 that carries the layout, gave
-the figures below at tt; slow and fast were not rerun on it.
+the figures below at tt, and `make -j2 standin STANDIN_CORNERS="slow fast"` on a clone of commit 44ca141
+ran to its end and gave those at slow and fast.
 
 | Corner | Held signal | Rate (expected) | Cathodic, gap, anodic, Zero (us) | main figure (at most 20 %) | CPU |
 |---|---|---|---|---|---|
 | tt, drawn core | 0.918 V | 95.24 Hz (91.77 Hz) | 499.87, 100.13, 499.87, 999.86 | 3.47 % | 5212 s |
+| slow, drawn core | 0.918 V | 93.46 Hz (91.76 Hz) | 499.84, 100.16, 499.84, 999.83 | 1.69 % | 7521 s |
+| fast, drawn core | 0.914 V | 94.34 Hz (91.41 Hz) | 499.89, 100.11, 499.89, 999.88 | 2.93 % | 5327 s |
 
 The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 662 to 764 s of CPU on
 the drawn core, the same figure as on the schematic core).
@@ -150,6 +153,7 @@ none.
 | chain, 28 ms, stand-in, slow | 8228 s of CPU |
 | chain, 28 ms, stand-in, fast | 5909 s of CPU |
 | chain, 28 ms, stand-in, tt, drawn core | 5212 s of CPU |
+| chain, 28 ms, stand-in, slow and fast, drawn core | 7521 and 5327 s of CPU |
 | iq, 3.5 ms, stand-in, tt | 627 s of CPU (662 to 764 s on the drawn core, machine loaded) |
 | vco_fs, 33 ms, kit's model, tt and fast, drawn core | about 112 min of wall time each, machine loaded |
 | model bench, each corner | about 30 s of CPU |

@@ -90,7 +90,7 @@ Source column names a run outside CI. "Extracted" means the drawn vco_core's ext
 
 | Parameter | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Whole channel, rate and phase-width error at about 0.9 V | at most 20 % | 3.47 % at tt | tt | stand-in model, drawn core, outside CI (README section 3) |
+| Whole channel, rate and phase-width error at about 0.9 V | at most 20 % | 3.47 % (tt), 1.69 % (slow), 2.93 % (fast) | tt | stand-in model, drawn core, outside CI (README section 3) |
 | Full-scale rate, 100 Hz range, 1.0 V, two periods | 80 to 120 Hz | 103.09 Hz (tt), 102.56 Hz (slow), 103.63 Hz (fast) | all | extracted, kit's model, outside CI (make whole); slow with chgtol 1e-13 and xtrtol 14 ("Whole-VCO and whole-channel runs", section 2) |
 | Range ratio of the step charge, 16 mismatch samples | 1.94 to 2.06 | 2.0084 | tt, sample 1 | extracted |
 | Step nonlinearity, 0.1 to 1.0 V | at most 0.5 % | 0.037 % | slow | extracted |

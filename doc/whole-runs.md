@@ -173,8 +173,21 @@ With the layout key in the configuration, `make own BENCH=chain CORNER=tt` (from
 collapsed at 750.2 us, and then on the stand-in, which ran all 28 ms: 0.918 V held, 95.24 Hz (105 clock
 cycles between the events) against the 91.77 Hz that 100 Hz per volt gives, a rate error of 3.47 %, phases
 of 499.87, 100.13, 499.87 and 999.86 us, so a main figure of 3.47 % against 20 % (stand-in figure), in
-5212 s of CPU. The drawn core's CS,on is about 3 % above 100 fF, which accounts for the rate error. Slow
-and fast were not rerun on the drawn core.
+5212 s of CPU. The drawn core's CS,on is about 3 % above 100 fF, which accounts for the rate error.
+
+`make -j2 standin STANDIN_CORNERS="slow fast"` on a clone of commit 44ca141 (2026-12-23, drawn core) then
+ran slow and fast the same way. The kit's model stopped with its step collapsed at 450.3 us (slow, VDARK
+named) and 3.10 ms (fast, no node named), and the stand-in ran both to their ends (stand-in figures):
+
+| Corner | Held signal | Rate | Rate expected | Rate error | Cathodic, gap, anodic, Zero (us) | Width error | main figure | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.918 V | 95.24 Hz | 91.77 Hz | 3.47 % | 499.87, 100.13, 499.87, 999.86 | 0.130 % | 3.47 % (at most 20) | 5212 s |
+| slow | 0.918 V | 93.46 Hz | 91.76 Hz | 1.69 % | 499.84, 100.16, 499.84, 999.83 | 0.158 % | 1.69 % (at most 20) | 7521 s |
+| fast | 0.914 V | 94.34 Hz | 91.41 Hz | 2.93 % | 499.89, 100.11, 499.89, 999.88 | 0.113 % | 2.93 % (at most 20) | 5327 s |
+
+A rate error is a percentage of the 100 Hz full scale. The rate counts whole clock cycles between the two
+events (105, 107 and 106), so part of each rate error is that rounding and the rest the drawn core's higher
+CS,on.
 
 In the CI run named in the README, the iq deck on the kit's model stopped at 450.2 us with the drawn core,
 and `make standin-iq` gave 12.35 uA at tt on the stand-in, in 764 s of CPU (662 s in the run of a849a37).
