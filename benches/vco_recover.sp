@@ -8,11 +8,13 @@ vco_recover: first event after a slightly negative signal
 
 * reltol 1e-5: at reltol 1e-4 vco_dark stopped at 1.55 ms on the kit's model
 * (NaN at a P2 edge), and at 1e-5 it runs past it. xtrtol restores trtol beside
-* the XSPICE logic. vco_dark's chgtol 1e-13 and xtrtol 14 stop this deck at tt
-* (1.00 ms) and fast (1.55 ms), and abstol 1e-10 stops it at tt and fast on
-* the drawn core (note "Whole VCO at slow: the step collapses in vco_fs and
-* vco_recover"), so it keeps these options, which stop it at slow.
-.option reltol=1e-5 xtrtol=7
+* the XSPICE logic. Gear integration: with the trapezoidal rule this deck
+* stopped at slow on the drawn core (5.40 ms), also with abstol 1e-10 (2.70 ms)
+* or chgtol 1e-13 and xtrtol 14 (7.10 ms), which both stop tt as well; with gear
+* it runs to its end at tt, slow and fast with the same figures as the
+* trapezoidal runs at tt and fast (note "Whole VCO at slow: the step collapses
+* in vco_fs and vco_recover").
+.option reltol=1e-5 xtrtol=7 method=gear
 
 * ---- Supplies and bias -------------------------------------------------------
 vdd VDD 0 {vdd}

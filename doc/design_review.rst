@@ -20,11 +20,12 @@ R2     fatal     Five-transistor buffer could not raise the      Folded-cascode 
 R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.4 and 12.3 mV (tt, slow, fast) against 20 mV,
                                                                  zeroed                                                                        decisions read at the end of P2 (CI run named in the
                                                                                                                                                README)
-R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover (make whole): first event 12.60 ms (tt)
-                 signal                                                                                                                        and 14.00 ms (fast) after full scale on the drawn
-                                                                                                                                               core; 12.9, 11.5 and 14.3 ms (tt, slow, fast) on the
-                                                                                                                                               schematic core, slow with abstol 1e-10 (note on the
-                                                                                                                                               slow stops); against 20 ms; runs outside CI (listed)
+R4     fatal     SKIP locked the VCO for a slightly negative     Reverse window (WUP) on LO                vco_recover at every corner         vco_recover (make whole) on the drawn core with gear
+                 signal                                                                                                                        integration: first event 12.60, 11.30 and 14.00 ms
+                                                                                                                                               after full scale (tt, slow, fast) against 20 ms;
+                                                                                                                                               with the trapezoidal rule slow stopped in three
+                                                                                                                                               recorded attempts (note on the slow stops); runs
+                                                                                                                                               outside CI for its run time (listed)
 R5     serious   Inverting down shifter fired a pulse after      Non-inverting lvldn, EVT idles low        seq_tb reset case, lvl_check,       seq_tb met; EVT now leaves the logic directly; chain
                  reset                                                                                     chain                               open
 R6     fatal     Up shifters undefined while VDDD is absent      pwrok clamps every up-shifter output to   powerup at every corner             1.72e-5, 1.99e-5 and 1.52e-5 nC (tt, slow, fast)

@@ -65,14 +65,14 @@ The whole VCO's dark start (vco_dark, row dark_start) now runs in the sign-off a
 looser step control (chgtol 1e-13, xtrtol 14) that moved the integrator's step per cycle by at most 0.61 uV
 of 10.1 mV against the default options (note "Whole VCO: where the run time goes", section 6). The other
 rows of the whole VCO and the whole channel (main_tt, main_all, fs_100, iq and vco_recover) have no figure
-under sign-off, and each stands in `signoff/pending` with a 'tool:' reason. The whole VCO costs 65 to 160 s
-of CPU a simulated millisecond on the kit's model, so those benches run outside CI (`make whole`). On the
-kit's model, which has no Newton voltage limiting, the chain and iq stop with "Timestep too small" once an
-edge has forced the step below 1e-15 s (note "Whole channel: the time step collapses at edges"), and no one
-option set carries vco_fs or vco_recover through all three corners. Outside CI, on the kit's model and the
-drawn core, vco_fs gives 103.09, 102.56 and 103.63 Hz at tt, slow and fast (slow with the looser step
-control, which stops tt), and vco_recover 12.60 and 14.00 ms at tt and fast; at slow vco_recover stopped in
-three recorded attempts on the drawn core and gave 11.5 ms on the schematic core (with abstol 1e-10). The
+under sign-off, and each stands in `signoff/pending` with its reason, a 'tool:' reason for all but
+vco_recover. The whole VCO costs 65 to 160 s of CPU a simulated millisecond on the kit's model, so those
+benches run outside CI (`make whole`). On the kit's model, which has no Newton voltage limiting, the chain
+and iq stop with "Timestep too small" once an edge has forced the step below 1e-15 s (note "Whole channel:
+the time step collapses at edges"), and no one option set carries vco_fs through all three corners.
+Outside CI, on the kit's model and the drawn core, vco_fs gives 103.09, 102.56 and 103.63 Hz at tt, slow and
+fast (slow with the looser step control, which stops tt), and vco_recover, with gear integration, 12.60,
+11.30 and 14.00 ms (tt, slow, fast) against 20 ms; vco_recover is listed only for its run time. The
 document "Whole-VCO and whole-channel runs" records each such run, failures too. The datasheet
 (`doc/datasheet.md`) gives the error budget and the curves.
 
@@ -160,6 +160,7 @@ none.
 | seq_flow, both logic blocks | about 80 s of wall time on 2 cores |
 | vco_fs, 33 ms, kit's model, tt | about 78 min of wall time |
 | vco_recover, 25 ms, kit's model, tt | about 60 min of wall time |
+| vco_recover, 28 ms, kit's model, gear, drawn core | 84, 113 and 91 min of wall time (tt, slow, fast) |
 | vco_dark, 10.5 ms, kit's model, each corner, deck's options before chgtol 1e-13 and xtrtol 14 | 20 to 37 min of wall time |
 | vco_dark, 10.5 ms, kit's model, each corner, in the CI run of commit 78e6758 | 12.3, 17.7 and 12.2 min of wall time (tt, slow, fast) |
 | vco_fs, 33 ms, kit's model, slow, drawn core, chgtol 1e-13 and xtrtol 14 | about 54 min of wall time |

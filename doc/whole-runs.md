@@ -138,6 +138,13 @@ The stand-in model with the deck's own options (`make own BENCH=vco_recover CORN
 core) gave the same 11.30 ms and 0.9943 V (stand-in figures). chgtol 1e-13 with xtrtol 14 stopped the deck
 at tt at 1.00 ms and at fast at 1.55 ms.
 
+Gear was then run at tt and fast the same way on the drawn core. Both ran to their ends with the figures of
+the trapezoidal runs: OUT down to 0.9920 V and the first event 12.60 ms after full scale at tt (84 minutes of
+wall time), OUT down to 0.9887 V and 14.00 ms at fast. The committed deck now uses gear, so `make whole`
+runs vco_recover with one option set at every corner: 12.60, 11.30 and 14.00 ms (tt, slow, fast) against
+20 ms. The deck with gear has not been run through `make whole` itself; the three runs were `signoff sim`
+of copies of the work tree that differ from it only in the deck's comments.
+
 ## 4 Whole channel (chain, rows main_tt and main_all) and quiescent current (iq)
 
 The note "Whole channel: the time step collapses at edges" holds the 0.5 ms and 1 ms slices that led to

@@ -50,5 +50,5 @@ pending with a 'tool:' reason, with the figures of each corner beside it.
 vco_recover at slow on the drawn core stopped in three recorded attempts (3 to 5) and ran to its end with
 gear integration (attempt 6): 11.30 ms against 20 ms, the same figure as the stand-in model gives with the
 deck's own options (`make own BENCH=vco_recover CORNER=slow`, stand-in figure: 11.30 ms, OUT held at
-0.9943 V). Whether gear also carries tt and fast is in the document on whole-VCO and whole-channel runs,
-section 3.
+0.9943 V). Gear then carried tt and fast to their ends too, with 12.60 and 14.00 ms, the figures of the
+trapezoidal runs there, so the vco_recover deck now uses gear. Its row stays listed only for its run time.
