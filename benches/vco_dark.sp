@@ -12,7 +12,7 @@ vco_dark: events before the first sample at a dark power-up
 * the XSPICE logic, default 7) cut the time points by 57 % and moved the
 * integrator's step per cycle by under 0.7 uV of 10.1 mV against the default
 * (note "Whole VCO: where the run time goes", section 6). This deck then runs
-* at every corner in 12 to 17 min, where it took 25 to 37 and stopped at slow
+* at every corner in 12 to 18 min, where it took 25 to 37 and stopped at slow
 * on the drawn core. The same options stop vco_fs and vco_recover at tt within
 * 2 ms, so those decks keep xtrtol 7 and the default chgtol.
 .option reltol=1e-5 xtrtol=14 chgtol=1e-13
