@@ -174,13 +174,24 @@ standin-iq:
 # ---- Corner crossings --------------------------------------------------------
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI. Results are kept in doc/crossings.md.
-CROSSING_BENCHES ?= buf_dc buf_pm sh_droop pix_fs drv_balance lvl_check lvl_gap vco_step vco_cmp int_pm
+CROSSING_BENCHES ?= buf_dc buf_pm sh_droop pix_fs dark_level drv_balance lvl_check lvl_gap vco_step vco_cmp int_pm
 CROSSING_CORNERS ?= ss_cold,ff_hot_low,ss_bcs,ff_wcs
 
 .PHONY: crossings
 crossings: netlists
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j 2 --out build/crossings
+
+# ---- Dark level under mismatch -------------------------------------------------
+# dark_level with 60 mismatch samples a corner, outside CI. The datasheet's
+# dark rate is computed from these samples' mean and sigma.
+DARK_SAMPLES ?= 60
+
+.PHONY: dark-mc
+dark-mc: netlists
+	$(SIGNOFF) sim signoff/pixel.toml dark_level --corner tt,slow,fast \
+	  --samples $(DARK_SAMPLES) -j 2 --out build/dark-mc
+	$(PYTHON) -m pixel.dark build/dark-mc/spec/dark_level
 
 # ---- Whole VCO and channel ------------------------------------------------------
 # The long benches on the kit's model, outside CI. Results are kept in

@@ -31,4 +31,8 @@ cvco  VIN  0 100f
 .meas dc err_max max par('abs(v(VIN)-v(HOLD))')
 .meas dc err_mv param='err_max*1000'
 
+* Signed offset at mid-range, for the sample sigma under mismatch
+.meas dc offset_v find par('v(VIN)-v(HOLD)') at=0.8
+.meas dc offset_mv param='offset_v*1000'
+
 .end

@@ -14,7 +14,7 @@ vdark  VDARKS 0 1.3
 rdark  VDARKS VDARK 1k
 
 xbias  VDD VSS IREF PB NB IDRV bias
-xref   VDD VSS VDARK VRST PB rstref
+xref   VDD VSS VDARK VRST NB rstref
 
 * ---- Frame ------------------------------------------------------------------
 * Reset for 20 us, then 2 ms of light and a 20 us sample. The previous frame's

@@ -13,7 +13,7 @@ C {ipin.sym} -200 -80 0 0 {name=p5 lab=PB}
 C {ipin.sym} -200 -50 0 0 {name=p6 lab=NB}
 
 T {---- Folded-cascode OTA, PMOS pair ----} 400 20 0 0 0.3 0.3 {}
-T {The pair's 0.5 uA per side folds into sinks of 0.75 uA, so 0.25 uA runs in each cascode.} 400 55 0 0 0.15 0.15 {}
+T {The pair's 0.54 uA per side folds into sinks of 0.77 uA, so about 0.22 uA runs in each cascode (0.17 at slow).} 400 55 0 0 0.15 0.15 {}
 N 100 120 500 120 {}
 N 500 120 1060 120 {}
 N 1060 120 1680 120 {}
@@ -44,9 +44,9 @@ N 780 360 850 360 {}
 N 850 360 880 360 {}
 C {lab_wire.sym} 760 360 0 0 {name=l6 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 410 0 0 {name=M2
-l=1u
-w=4u
-ng=1
+l=3u
+w=24u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -60,9 +60,9 @@ N 680 440 680 590 {}
 N 500 590 680 590 {}
 C {lab_wire.sym} 620 590 0 0 {name=l8 lab=FOLDL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 410 0 1 {name=M3
-l=1u
-w=4u
-ng=1
+l=3u
+w=24u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -76,8 +76,8 @@ N 880 440 880 590 {}
 N 880 590 1060 590 {}
 C {lab_wire.sym} 1000 590 0 0 {name=l10 lab=FOLDR}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 1 {name=M4
-l=2u
-w=0.75u
+l=16u
+w=7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -90,8 +90,8 @@ C {lab_pin.sym} 450 660 0 0 {name=l11 lab=VSS}
 N 540 660 1020 660 {}
 C {lab_wire.sym} 800 660 0 0 {name=l12 lab=NB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 660 0 0 {name=M5
-l=2u
-w=0.75u
+l=16u
+w=7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -126,8 +126,8 @@ C {lab_pin.sym} 1010 520 0 0 {name=l15 lab=VSS}
 N 1100 520 1140 520 {}
 C {lab_pin.sym} 1140 520 0 1 {name=l16 lab=CASC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 1 {name=M8
-l=2u
-w=1u
+l=6u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -143,8 +143,8 @@ N 540 260 500 260 {}
 N 540 200 1020 200 {}
 C {lab_wire.sym} 800 200 0 0 {name=l18 lab=MIRROR}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=M9
-l=2u
-w=1u
+l=6u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -155,8 +155,13 @@ N 1060 200 1110 200 {}
 C {lab_pin.sym} 1110 200 0 1 {name=l19 lab=VDD}
 N 1060 230 1060 300 {}
 N 1060 300 1060 490 {}
-T {M1 is two units, a 1 uA tail. M2 and M3 are wide for gm, each with its well on its source.
-M4 and M5 leave 0.25 uA to fold. M6 and M7 are the cascodes, M8 the mirror diode.
+T {M1 is two units, a 1 uA tail.
+M2 and M3, 24 by 3 um with each well on its source, are sized for offset:
+0.75 mV of sigma from their VT, and a gm/I near 18 that divides the sinks' and
+mirror's current errors.
+M4 and M5 keep the NB unit's W/L at 7 by 16 um for 0.65 mV of offset sigma.
+M6 and M7 are the cascodes. M8 and M9 at 3 by 6 um give 0.3 mV; larger, their
+gate capacitance on MIRROR costs phase margin.
 M9 has no cascode, so GATE reaches 2.5 V at VDD = 3.0 V.} 400 800 0 0 0.15 0.15 {}
 
 T {---- Cascode bias ----} 0 20 0 0 0.3 0.3 {}
@@ -228,12 +233,13 @@ C {lab_pin.sym} 1730 520 0 1 {name=l28 lab=VSS}
 N 1680 550 1680 760 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 370 0 1 {name=C1
 model=cap_cmim
-w=18u
-l=18u
+w=21u
+l=21u
 m=1
 spiceprefix=X
 }
 N 1240 300 1240 340 {}
 N 1240 400 1240 760 {}
 T {M12 is the follower, M13 its unit sink of 0.5 uA.
-C1 on GATE, 0.49 pF, is the dominant pole, loop unity gain near 2 MHz.} 1200 800 0 0 0.15 0.15 {}
+C1 on GATE, 0.66 pF, is the dominant pole, loop unity gain near 1.7 MHz;
+it grew with the pair and mirror to keep 65 deg of margin.} 1200 800 0 0 0.15 0.15 {}

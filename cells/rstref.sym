@@ -20,11 +20,11 @@ B 5 -102.5 -82.5 -97.5 -77.5 {name=VDD dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=VSS dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDARK dir=inout}
 B 5 97.5 -82.5 102.5 -77.5 {name=VRST dir=out}
-B 5 -102.5 37.5 -97.5 42.5 {name=PB dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=NB dir=in}
 T {VDD} -75 -86 0 0 0.2 0.2 {}
 T {VSS} -75 -46 0 0 0.2 0.2 {}
 T {VDARK} -75 -6 0 0 0.2 0.2 {}
-T {PB} -75 34 0 0 0.2 0.2 {}
+T {NB} -75 34 0 0 0.2 0.2 {}
 T {VRST} 75 -86 0 1 0.2 0.2 {}
 T {@symname} -30 -120 0 0 0.25 0.25 {}
 T {@name} -30 104 0 0 0.2 0.2 {}

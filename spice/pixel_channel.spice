@@ -11,7 +11,7 @@ xbias   VDD VSS IREF PB NB IDRV          bias
 xpwrok  VDD VSS VDDD PB VOK              pwrok
 
 * ---- Pixel, sample and hold ---------------------------------------------------
-xrstref VDD VSS VDARK VRST PB            rstref
+xrstref VDD VSS VDARK VRST NB            rstref
 xpix    VDD VSS PD PIXOUT VRST RSTB NB   pix
 xsh     VDD VSS PIXOUT HOLD VIN SMP      sh
 xbuf    VDD VSS HOLD VIN PB NB           buf

@@ -15,9 +15,9 @@ Three causes were found, each by a separate simulation.
 3. Too little photodiode capacitance. The small follower added little gate capacitance, so the node had
    52 fF in place of the 60 fF that full scale assumes, and the signal came out as 1.12 V.
 
-The follower and the replica are now W = 2 um, L = 4 um, which also brings the photodiode node to about 59 fF.
-The bias cell has an NMOS cascode with its gate on IREF above the PB sink, which holds the sink near 1.4 V at
-typical, close to the pixel sink's 1.3 V. The results of `pix_fs` after the change are listed below.
+The follower and the replica were then made W = 2 um, L = 4 um, which also brought the photodiode node to about
+59 fF. The bias cell got an NMOS cascode with its gate on IREF above the PB sink, which holds the sink near 1.4 V
+at typical, close to the pixel sink's 1.3 V. The results of `pix_fs` after that change are listed below.
 
 | Corner | Dark reading - VDARK (mV) | Full-scale signal (V) | VIN at full light (V) |
 |---|---|---|---|
@@ -28,3 +28,20 @@ typical, close to the pixel sink's 1.3 V. The results of `pix_fs` after the chan
 At typical, the 4.7 mV consist of about 2.5 mV of reset feedthrough at the output (3.2 mV on the photodiode), about
 -1 mV of hold pedestal, and the rest from the follower against its replica. The offset grows with VDD (+2.9 mV at the fast
 corner with VDD = 3.0 V), which points to the follower's drain-induced barrier lowering.
+
+## Later change
+
+The second cause no longer applies. rstref now takes the replica's current from a copy of the pixel's own sink
+on NB, and the follower is 2 by 5 um with a replica of nine such units (note "Dark level under mismatch"). At
+the operating point the copy's drain sits near 2.2 V against the pixel sink's 1.3 V, but the 16 um sinks keep
+that to a few tenths of a mV. `pix_fs` now gives the figures below.
+
+| Corner | Dark reading - VDARK (mV) | Full-scale signal (V) | VIN at full light (V) |
+|---|---|---|---|
+| tt | +4.5 | 0.958 | 0.342 |
+| slow | +2.9 | 0.958 | 0.342 |
+| fast | +2.9 | 0.956 | 0.344 |
+
+Its dark channel shares rstref and the SMP and RSTB sources with the full-light channel, which adds about 1.5 mV
+at tt. Row dark_level reads one channel alone, as it is wired in the product, and gives +2.5, +2.1 and +1.9 mV
+(VIN above the VDARK node).
