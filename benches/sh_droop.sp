@@ -1,6 +1,6 @@
 * sh_droop  hold droop over 100 ms
 * ----------------------------------------------------------------------------
-* sh_droop.sp  hold droop at mid-scale and dark, buffer closing the guard
+* sh_droop.sp  hold droop at full light, mid-scale and dark, buffer guarding
 * ----------------------------------------------------------------------------
 
 * ---- Supplies and reference ------------------------------------------------
@@ -28,6 +28,15 @@ xshm  VDD VSS INM HOLDM VINM SMP sh
 xbufm VDD VSS HOLDM VINM PB NB buf
 cvcom VINM 0 100f
 
+* ---- Full-light channel -----------------------------------------------------
+* 0.3 V held: the off switches' gates sit only 0.3 V below their channels, the
+* weakest turn-off of the three levels.
+vfull PIXF 0 0.3
+rfull PIXF INF 50k
+xshf  VDD VSS INF HOLDF VINF SMP sh
+xbuff VDD VSS HOLDF VINF PB NB buf
+cvcof VINF 0 100f
+
 * ---- Dark channel -----------------------------------------------------------
 vdark PIXD 0 1.3
 rdark PIXD IND 50k
@@ -40,9 +49,11 @@ cvcod VIND 0 100f
 * of 1e-3 on a 1.3 V node, so the tolerance is tightened tenfold.
 .option reltol=1e-4
 .tran 10u 100.05m 0 1m
+.meas tran full_start find v(HOLDF) at=50u
+.meas tran full_end   find v(HOLDF) at=100.05m
 .meas tran mid_start  find v(HOLDM) at=50u
 .meas tran mid_end    find v(HOLDM) at=100.05m
 .meas tran dark_start find v(HOLDD) at=50u
 .meas tran dark_end   find v(HOLDD) at=100.05m
-.meas tran droop_mv param='max(abs(mid_end-mid_start), abs(dark_end-dark_start))*1000'
+.meas tran droop_mv param='max(abs(full_end-full_start), max(abs(mid_end-mid_start), abs(dark_end-dark_start)))*1000'
 .end

@@ -140,54 +140,54 @@ L16    serious   The comparators took about 4.4 fC a cycle from  Comparators wit
                                                                                                                                                10.242 and 10.356 mV without (tt, slow, fast)
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 
-The work on those findings met eleven more faults, entered below.
+The work on those findings met eleven more faults, entered below as W1 to W11.
 
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
 Id     Severity  Failing case                                    Fix                                       Test or run                         Result
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
-N1     serious   The chain's photodiode junction (dantenna, 4    Junction removed from the bench; the      Front end of the chain without the  0.975 V held after 2 ms at 33 pA, as pix_fs gives
+W1     serious   The chain's photodiode junction (dantenna, 4    Junction removed from the bench; the      Front end of the chain without the  0.975 V held after 2 ms at 33 pA, as pix_fs gives
                  um2) drew over 100 pA, four times the light,    next frame's reset holds PD from 2.09 ms  VCO at tt
                  so the held signal was about 1.3 V
-N2     serious   Every up shifter kicked its output 0.15 to 0.5  Latch clamped through VOK, one short      Fine-step runs of each variant at   Chain passes VOK's rise; worst kick on Y now
+W2     serious   Every up shifter kicked its output 0.15 to 0.5  Latch clamped through VOK, one short      Fine-step runs of each variant at   Chain passes VOK's rise; worst kick on Y now
                  V outside the rails at its edges, and a         pull-up into 150 to 200 fF on Y, MIM      tt, slow and fast                   -115/+69 mV and on a latch node -173 mV at tt;
                  floating pull-up node fell to -27.7 V as VOK    capacitors on the latch nodes                                                 driver mismatch 72 of 72; kicks and the floating
                  rose, which stopped the whole channel                                                                                         series node QE listed (lvl_rail_kicks)
-N3     serious   The whole VCO costs 90 to 160 s of CPU a        xtrtol restores trtol beside XSPICE;      CPU per simulated ms; the step per  Notes on the run time: 123 s a ms with the decks'
+W3     serious   The whole VCO costs 90 to 160 s of CPU a        xtrtol restores trtol beside XSPICE;      CPU per simulated ms; the step per  Notes on the run time: 123 s a ms with the decks'
                  simulated millisecond: about 880 time points    chgtol 1e-13 and xtrtol 14 in vco_dark,   cycle against the default options   options, 66 s with chgtol 1e-13 and xtrtol 14, which
                  an edge over 280 devices, 94 % of them within   which then runs in CI; the longer         (1 ms of vco_fs at tt)              move the step by at most 0.61 uV of 10.1 mV; vco_fs
                  5 us after a CLK edge, and no block carries     benches outside CI                                                            and vco_recover stop at tt with those options and
                  the cost alone                                                                                                                keep theirs; open (listed as vco_runtime)
-N4     minor     The step nonlinearity of 0.32 % came from the   Range change after the last read; reltol  vco_step at every corner            0.037 % worst (slow) on the drawn core against 0.5
+W4     minor     The step nonlinearity of 0.32 % came from the   Range change after the last read; reltol  vco_step at every corner            0.037 % worst (slow) on the drawn core against 0.5
                  bench: its range changed inside the last 100    1e-5 and a 0.1 us step in vco_step                                            %, 0.014 % on the schematic
                  Hz read
-N5     serious   While the comparators auto-zeroed, HI and LO    HI and LO are NOR gates with P1E, low     vco_cmp and vco_step_cmp at tt;     vco_cmp 8.4 mV and full-scale step 10.013 mV at tt,
+W5     serious   While the comparators auto-zeroed, HI and LO    HI and LO are NOR gates with P1E, low     vco_cmp and vco_step_cmp at tt;     vco_cmp 8.4 mV and full-scale step 10.013 mV at tt,
                  rested at 0.3 to 2.4 V, so the logic's inputs   while the comparators auto-zero           chain slices; crossings             as before; vco_cmp at most 8.5 mV at the four
                  crossed their threshold slowly and drew                                                                                       crossings; LO still falls slowly in P2 through its
                  crowbar current in the down shifters and port                                                                                 long output devices
                  buffers
-N6     serious   The logic's bridges switched at a fixed 0.6 V   Bridges follow VDDD: inputs read against  chain slices; powerup and           Chain at tt from 11.2 to 152 us before N5; powerup
+W6     serious   The logic's bridges switched at a fixed 0.6 V   Bridges follow VDDD: inputs read against  chain slices; powerup and           Chain at tt from 11.2 to 152 us before W5; powerup
                  and drove a fixed 1.2 V while VDDD ramped, so   VDDD/2 + 50 mV, outputs a fraction of     reset_pulse at tt                   1.72e-5 nC and reset_in_pulse 0.0487 nC at tt,
                  every input crossed at once and outputs drove   VDDD                                                                          unchanged
                  port buffers above their supply
-N7     serious   The chain and iq stopped with the step below    abstol 1e-10 in the chain and iq decks;   chain, 28 ms, at tt, slow and fast  abstol 1e-10 carried the kit's model from 11 to 550
+W7     serious   The chain and iq stopped with the step below    abstol 1e-10 in the chain and iq decks;   chain, 28 ms, at tt, slow and fast  abstol 1e-10 carried the kit's model from 11 to 550
                  1e-15 s at edges: the electrode's 100 nF and    the whole channel also run on the         on the kit's model and on the       us (tt) and from 100 us to 2.04 ms (slow), fast at
                  the 1e-12 A tolerance on source currents could  stand-in model                            stand-in; iq                        250 us; the stand-in ran the chain to its end at tt,
                  not both be met                                                                                                               slow and fast (0.13, 0.16 and 0.33 %) and iq to
                                                                                                                                                12.35 uA at tt; 'tool:' rows for main_tt, main_all
                                                                                                                                                and iq
-N8     serious   The first drawn core gave a step nonlinearity   Tracks reordered so that VIN and SUM are  vco_step on the extracted core at   0.022, 0.037 and 0.025 % against 0.5 % (note "Drawn
+W8     serious   The first drawn core gave a step nonlinearity   Tracks reordered so that VIN and SUM are  vco_step on the extracted core at   0.022, 0.037 and 0.025 % against 0.5 % (note "Drawn
                  of 0.23 to 0.26 %: the VIN and SUM tracks ran   apart                                     tt, slow and fast                   core: VIN coupled into the summing node")
                  side by side (0.44 fF), so each move of VIN
                  put charge on CINT
-N9     serious   The first common-centroid sampling array ran    Top-plate leads in the outer gaps on      vco_step range_ratio and            range_ratio 2.004 and full-scale steps of 10.24 to
+W9     serious   The first common-centroid sampling array ran    Top-plate leads in the outer gaps on      vco_step range_ratio and            range_ratio 2.004 and full-scale steps of 10.24 to
                  both plate leads of each unit in one gap, 10    TopMetal1, bottom-plate leads in the      full-scale step on the extracted    10.36 mV (tt, slow, fast); 1.1 to 1.5 fF across each
                  fF across CS1 and CS2: range_ratio 2.15 to      middle gap on Metal5                      core                                capacitor
                  2.18 and a 13 mV step on the extracted core,
                  while step_nonlin passed
-N10    minor     The kit's MOS generator with no top gate        Rings held 0.9 um from the device core    KLayout DRC of the drawn core       No error (note "Drawn core: tap rings too near the
+W10    minor     The kit's MOS generator with no top gate        Rings held 0.9 um from the device core    KLayout DRC of the drawn core       No error (note "Drawn core: tap rings too near the
                  contact drew its tap rings within 0.40 um of                                                                                  gates")
                  the gate ends (76 pSD markers)
-N11    minor     The whole VCO's power-up stopped on the kit's   VDDD rises in 1 us and the bias starts    vco_powerup at tt, slow and fast;   Runs at every corner on the kit's model; the 20 us
+W11    minor     The whole VCO's power-up stopped on the kit's   VDDD rises in 1 us and the bias starts    vco_powerup at tt, slow and fast;   Runs at every corner on the kit's model; the 20 us
                  model: with VDDD rising in 20 us as VOK's       once VDD is up; the 20 us ramp is listed  the 20 us ramp on the stand-in      ramp runs on the stand-in with the same figures
                  detector switched (234.9 us), and with the                                                                                    (listed as vco_powerup_ramp)
                  bench's bias sources ramping with VDD (PB at

@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from pixel import model
+from pixel import model, model_bench
 
 CASES = pathlib.Path(__file__).parent / "cases"
 SIGNALS = np.array([0.1, 0.25, 0.4, 0.55, 0.7, 0.85, 1.0])
@@ -82,12 +82,12 @@ def test_bad_parameter_file_fails(case):
 
 @pytest.mark.parametrize("case", ["model_missing.txt", "model_garbled.txt"])
 def test_command_exits_non_zero_on_bad_parameters(case):
-    assert model.main(["--parameters", str(CASES / case)]) == 1
+    assert model_bench.main(["--parameters", str(CASES / case)]) == 1
 
 
 def test_unset_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert model.main([]) == 1
+    assert model_bench.main([]) == 1
 
 
 def test_ngspice_error_line_fails():
@@ -102,9 +102,21 @@ def test_plate_capacitances():
     pairs = [("si1", "so1", 50e-15), ("si2", "so2", 50e-15), ("SUM", "so1", 1e-15),
              ("si1", "so2", 0.5e-15), ("wi", "wo", 7.7e-12), ("SUM", "OUT", 10e-12),
              ("SUM", "VSS", 20e-15), ("VSS", "VSS", 25e-15)]
-    result = model.plate_capacitances(pairs)
+    result = model_bench.plate_capacitances(pairs)
     assert result["cs_on_100_ff"] == pytest.approx(100.5)
     assert result["cs_on_50_ff"] == pytest.approx(50.0)
     assert result["cw_pf"] == pytest.approx(7.7)
     assert result["cint_pf"] == pytest.approx(10.0)
     assert result["csum_ff"] == pytest.approx(21.0)
+
+
+# ---- Core deck -------------------------------------------------------------------
+# The transistor side of the agreement holds the comparators on OUT, on the
+# phases that they see in the channel.
+def test_core_deck_loads_out_with_the_comparators():
+    deck = model_bench.core_deck(3.3)
+    lines = [line.split() for line in deck.splitlines()]
+    comparators = [fields for fields in lines if fields and fields[-1] == "vco_cmp"]
+    assert len(comparators) == 1
+    assert comparators[0][1:10] == ["VDD", "VSS", "OUT", "VDARK", "P1", "P1E", "P2", "PB", "NB"]
+    assert sum(1 for fields in lines if fields and fields[-1] == "lvldn") == 2
