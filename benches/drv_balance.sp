@@ -6,11 +6,11 @@ drv_balance  charge balance of one biphasic pulse
 * ---- Supplies and bias ----
 vdd      vdd      0        {vdd}
 vddd     vddd     0        {vddd}
-vok      vok      0        {vdd}
 iiref    iref     0        1u
 riref    iref     0        100meg
 ciref    iref     0        1p
 xbias    vdd 0 iref pb nb idrv bias
+xpwrok   vdd 0 vddd pb vok pwrok
 visel    iselin   0        {isel*vdd}
 risel    iselin   isel     10k
 
@@ -22,8 +22,8 @@ rzs      zs       zl       1k
 rcs      cs       cl       1k
 ras      as       al       1k
 
-* ---- Up shifters and driver ----
-xzero    vdd 0 vddd zl vok zero lvlup
+* ---- Up shifters and driver, as in the channel ----
+xzero    vdd 0 vddd zl vok zero lvluph
 xcath    vdd 0 vddd cl vok cath lvlup
 xanod    vdd 0 vddd al vok anod lvlup
 xdrv     vdd 0 idrv elec vmid cath anod zero isel drv
@@ -39,7 +39,8 @@ rmid     vmids    vmid     100
 * the default relative tolerance of 1e-3 the anodic turn-on at tt came about
 * 1 us late in the solution (0.36 % against 0.006 %), so it is tightened tenfold.
 .option reltol=1e-4
-.tran 1u 1200u
+* A 50 ns step limit resolves the current at each onset for the edge figures.
+.tran 1u 1200u 0 50n
 .control
 save i(velec) v(cath) v(anod) v(zero) v(elec) v(vdd) v(isel)
 + v(xdrv.sink1) v(xdrv.sink2) v(xdrv.source1) v(xdrv.source2)

@@ -21,7 +21,8 @@ N 500 100 640 100 {}
 N 640 100 880 100 {}
 N 880 100 1360 100 {}
 N 1360 100 1620 100 {}
-N 1620 100 1920 100 {}
+N 1620 100 1720 100 {}
+N 1720 100 1920 100 {}
 N 1920 100 2200 100 {}
 C {lab_wire.sym} 1120 100 0 0 {name=l1 lab=VDD}
 N 0 820 200 820 {}
@@ -119,10 +120,10 @@ N 500 430 500 460 {}
 N 500 460 640 460 {}
 T {M6 is a quarter unit, 0.25 uA, and M8 copies it.
 M7 and M9 are long diodes, leaving 0.5 V on the source units and 0.45 V on the sink units.
-C1 and C2 hold 0.6 pF each against 0.1 pF of switched cascode gates.} 480 850 0 0 0.15 0.15 {}
+C1 and C2 hold 0.6 pF each for the reference cascodes M3 and M5, whose gates never switch.} 480 850 0 0 0.15 0.15 {}
 
 T {---- Output stage ----} 1280 0 0 0 0.3 0.3 {}
-T {Sources above ELEC, sinks below. Each cascode gate is passed its bias or clamped to the rail, so the mirrors stay biased between phases.} 1280 35 0 0 0.15 0.15 {}
+T {Sources above ELEC, sinks below. Each cascode gate ramps to its bias or is clamped to the rail, so the mirrors stay biased between phases.} 1280 35 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 750 0 0 {name=M10 l=20u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 N 1360 780 1360 820 {}
 N 1320 750 1290 750 {}
@@ -186,7 +187,7 @@ T {M10 and M14 are ten units, 10 uA. M12 and M16 are twenty more, 20 uA with ISE
 M11, M13, M15 and M17 are cascode and switch at once, VDSAT 0.13 V in the sink and 0.14 V in the source.} 1280 850 0 0 0.15 0.15 {}
 
 T {---- Enable logic ----} 0 980 0 0 0.3 0.3 {}
-T {The shifters turn CATH and ANOD on over hundreds of ns, so M40 and M45 take the sharp second inverter outputs (CATHD, ANODD) in place of the pins, and a bias switch and its clamp overlap for one inverter delay at most. ISEL only sets static switches.} 0 1015 0 0 0.15 0.15 {}
+T {The shifters turn CATH and ANOD on over hundreds of ns, so the gate switches take the sharp inverter outputs (CATHB, ANODD) in place of the pins, and a ramp switch and its clamp overlap for one inverter delay at most. ISEL only sets static switches.} 0 1015 0 0 0.15 0.15 {}
 N 100 1060 360 1060 {}
 N 360 1060 660 1060 {}
 N 660 1060 920 1060 {}
@@ -293,16 +294,33 @@ N 1520 1290 1520 1340 {}
 N 1520 1260 1570 1260 {}
 C {lab_pin.sym} 1570 1260 0 1 {name=l65 lab=VSS}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 580 0 0 {name=M40 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1620 550 1620 530 {}
-C {lab_pin.sym} 1620 530 0 0 {name=l66 lab=VCN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 500 0 0 {name=M52 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 470 0 0 {name=l89 lab=VDD}
+N 1580 500 1550 500 {}
+C {lab_pin.sym} 1550 500 0 0 {name=l90 lab=VCP}
+N 1620 500 1670 500 {}
+C {lab_pin.sym} 1670 500 0 1 {name=l91 lab=VDD}
+N 1620 530 1620 550 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 580 0 0 {name=M40 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1580 580 1550 580 {}
-C {lab_pin.sym} 1550 580 0 0 {name=l67 lab=CATHD}
+C {lab_pin.sym} 1550 580 0 0 {name=l67 lab=CATHB}
 N 1620 580 1670 580 {}
-C {lab_pin.sym} 1670 580 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 1670 580 0 1 {name=l68 lab=VDD}
 N 1620 610 1620 640 {}
 N 1620 640 1620 670 {}
-N 1620 640 1770 640 {}
+N 1620 640 1760 640 {}
+N 1760 640 1770 640 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 700 0 0 {name=M53 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1760 640 1760 655 {}
+N 1760 655 1760 670 {}
+N 1720 700 1720 655 {}
+N 1720 655 1760 655 {}
+N 1760 700 1800 700 {}
+C {lab_pin.sym} 1800 700 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 1760 730 0 0 {name=l93 lab=VSS}
+T {M52 charges GC1 at 0.25 uA and M53, a copy of M9, holds it at VCN's level.
+The cascode gates ramp over about a microsecond, so ELEC charges sink1 and sink2 slowly.
+VCN itself is never switched: taking GC1 from C1 pulled VCN down by 0.3 V.} 1800 740 0 0 0.15 0.15 {}
 N 1770 640 1770 510 {}
 N 1770 510 1920 510 {}
 N 1920 510 1920 550 {}
@@ -325,13 +343,27 @@ N 1960 700 1990 700 {}
 C {lab_pin.sym} 1990 700 0 1 {name=l73 lab=ISELB}
 N 1920 700 1870 700 {}
 C {lab_pin.sym} 1870 700 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 340 2 1 {name=M44 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1620 370 1620 390 {}
-C {lab_pin.sym} 1620 390 0 0 {name=l75 lab=VCP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 340 0 0 {name=M44 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1580 340 1550 340 {}
-C {lab_pin.sym} 1550 340 0 0 {name=l76 lab=ANODB}
+C {lab_pin.sym} 1550 340 0 0 {name=l76 lab=ANODD}
 N 1620 340 1670 340 {}
-C {lab_pin.sym} 1670 340 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 1670 340 0 1 {name=l77 lab=VSS}
+N 1620 370 1620 380 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 410 0 0 {name=M54 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1580 410 1550 410 {}
+C {lab_pin.sym} 1550 410 0 0 {name=l75 lab=IDRV}
+N 1620 410 1670 410 {}
+C {lab_pin.sym} 1670 410 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 1620 440 0 0 {name=l95 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 220 0 0 {name=M55 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1720 190 1720 100 {}
+N 1720 250 1720 265 {}
+N 1720 265 1720 280 {}
+N 1680 220 1680 265 {}
+N 1680 265 1720 265 {}
+N 1720 220 1750 220 {}
+C {lab_pin.sym} 1750 220 0 1 {name=l96 lab=VDD}
+T {M54 pulls GP1 at 0.25 uA and M55, a copy of M7, holds it at VCP's level, the mirror of GC1's ramp.} 1280 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 220 0 0 {name=M45 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1620 190 1620 100 {}
 N 1580 220 1550 220 {}
@@ -340,7 +372,8 @@ N 1620 220 1670 220 {}
 C {lab_pin.sym} 1670 220 0 1 {name=l79 lab=VDD}
 N 1620 250 1620 280 {}
 N 1620 280 1620 310 {}
-N 1620 280 1770 280 {}
+N 1620 280 1720 280 {}
+N 1720 280 1770 280 {}
 N 1770 280 1770 410 {}
 N 1770 410 1920 410 {}
 N 1920 410 1920 370 {}
@@ -376,3 +409,16 @@ C {lab_pin.sym} 2650 490 0 0 {name=l88 lab=VDD}
 N 2700 520 2700 560 {}
 T {M50 with M51 is under 1 kOhm at VMID, slow corner.
 M51 is twice M50 for equal strength.} 2380 600 0 0 0.15 0.15 {}
+
+T {---- Edge charge compensation ----} 2380 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2440 800 0 0 {name=C3 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2440 770 0 0 {name=l97 lab=IDRV}
+C {lab_pin.sym} 2440 830 0 0 {name=l98 lab=CATHB}
+C {sg13g2_pr/cap_cmim.sym} 2640 800 0 0 {name=C4 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2640 770 0 0 {name=l99 lab=PG}
+C {lab_pin.sym} 2640 830 0 0 {name=l100 lab=ANODD}
+T {A unit whose drain leaves the rail gives up a third of its channel charge to its gate line,
+which raised IDRV by 80 mV and the first microsecond's current to 1.6 times the setting.
+C3 and C4, 0.3 pF each, take that charge back with the enable edge; the bottom plate rides the inverter output.} 2380 870 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1620 540 0 0 {name=l101 lab=rampn}
+C {lab_wire.sym} 1620 375 0 0 {name=l102 lab=rampp}

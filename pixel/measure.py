@@ -100,6 +100,52 @@ def balance(time, current, cath, anod, zero, level):
     }
 
 
+# ---- Phase edges --------------------------------------------------------------
+# The setting of each phase is its mean current over the second half of the
+# phase. The peak is taken over the first 10 us after the enable crosses
+# LEVEL, and the edge charge is the charge above the setting in the first
+# microsecond, positive for an overshoot.
+EDGE_WINDOW = 10e-6
+EDGE_CHARGE_WINDOW = 1e-6
+
+
+def phase_edge(time, current, start, stop):
+    if stop - start < 4 * EDGE_WINDOW:
+        raise TraceError("phase too short for its edge")
+    magnitude = np.abs(current)
+    middle = (start + stop) / 2.0
+    setting = integrate(time, magnitude, middle, stop) / (stop - middle)
+    if setting <= 0:
+        raise TraceError("no current in the phase")
+    window = (time >= start) & (time <= start + EDGE_WINDOW)
+    if not np.any(window):
+        raise TraceError("no samples after the edge")
+    peak = float(np.max(magnitude[window]))
+    excess = integrate(time, magnitude, start, start + EDGE_CHARGE_WINDOW) - setting * EDGE_CHARGE_WINDOW
+    return setting, peak, excess
+
+
+def edges(time, current, cath, anod, level):
+    cathodic = pulses(time, cath, level)
+    if not cathodic:
+        raise TraceError("no whole cathodic phase")
+    cath_start, cath_stop = cathodic[0]
+    anodic = [p for p in pulses(time, anod, level) if p[0] > cath_stop]
+    if not anodic:
+        raise TraceError("no whole anodic phase after the cathodic one")
+    anod_start, anod_stop = anodic[0]
+    figures = {}
+    ratios = []
+    for name, (start, stop) in (("cath", (cath_start, cath_stop)), ("anod", (anod_start, anod_stop))):
+        setting, peak, excess = phase_edge(time, current, start, stop)
+        figures[f"{name}_setting_ua"] = setting * 1e6
+        figures[f"{name}_peak_ua"] = peak * 1e6
+        figures[f"{name}_edge_pc"] = excess * 1e12
+        ratios.append(peak / setting)
+    figures["edge_ratio"] = worst(ratios)
+    return figures
+
+
 # ---- Whole channel -----------------------------------------------------------
 # Rate from the first to the second event, against 100 Hz per volt of held
 # signal, and the phases of the pulse that the second event starts.
@@ -186,6 +232,8 @@ def main(argv):
             trace = read_trace(argv[1])
             figures = balance(column(trace, "time"), column(trace, argv[2]), column(trace, argv[3]),
                               column(trace, argv[4]), column(trace, argv[5]), float(argv[6]))
+            figures.update(edges(column(trace, "time"), column(trace, argv[2]), column(trace, argv[3]),
+                                 column(trace, argv[4]), float(argv[6])))
         elif len(argv) == 3 and argv[0] == "chain":
             trace = read_trace(argv[1])
             figures = chain(*(column(trace, name) for name in

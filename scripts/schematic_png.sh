@@ -14,10 +14,10 @@ home=$root/build/home
 width=1600
 margin=40
 limit=204800
-cells="buf vco_core vco_cmp drv"
+cells=${CELLS:-"pix rstref buf vco_core vco_cmp drv"}
 
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=${PDK:-ihp-sg13g2}
+export PDK=ihp-sg13g2
 xschemrc=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
 
 # Tools

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_measure.py  known answers of the measurement code
 # ----------------------------------------------------------------------------
+import math
 import pathlib
 
 import pytest
@@ -56,6 +57,44 @@ def test_single_edge_fails():
     trace = measure.read_trace(CASES / "pulse_short_anod.txt")
     with pytest.raises(measure.TraceError):
         measure.rate_hz(trace["time"], trace["v(cath)"], 1.65)
+
+
+# ---- Phase edges ---------------------------------------------------------------
+def edges_of(name):
+    trace = measure.read_trace(CASES / name)
+    return measure.edges(trace["time"], trace["i(vel)"], trace["v(cath)"], trace["v(anod)"], 1.65)
+
+
+def test_edge_peaks_and_charges():
+    figures = edges_of("pulse_edge_cath_high.txt")
+    assert figures["cath_setting_ua"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["cath_peak_ua"] == pytest.approx(60.0, rel=1e-2)
+    assert figures["anod_peak_ua"] == pytest.approx(45.0, rel=1e-2)
+    assert figures["cath_edge_pc"] == pytest.approx(3.0, rel=2e-2)
+    assert figures["anod_edge_pc"] == pytest.approx(15e-6 * 200e-9 * (1 - math.exp(-5)) * 1e12, rel=2e-2)
+
+
+@pytest.mark.parametrize("name", ["pulse_edge_cath_high.txt", "pulse_edge_anod_high.txt"])
+def test_edge_ratio_takes_the_worse_onset(name):
+    assert edges_of(name)["edge_ratio"] == pytest.approx(2.0, rel=1e-2)
+
+
+def test_edge_peaks_follow_their_phase():
+    figures = edges_of("pulse_edge_anod_high.txt")
+    assert figures["cath_peak_ua"] == pytest.approx(45.0, rel=1e-2)
+    assert figures["anod_peak_ua"] == pytest.approx(60.0, rel=1e-2)
+
+
+def test_flat_pulse_has_no_edge():
+    figures = edges_of("pulse_short_anod.txt")
+    assert figures["edge_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["anod_setting_ua"] == pytest.approx(29.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["pulse_truncated.txt", "pulse_garbled.txt", "missing.txt"])
+def test_bad_traces_fail_the_edges(name):
+    with pytest.raises(measure.TraceError):
+        edges_of(name)
 
 
 # ---- Whole channel -----------------------------------------------------------

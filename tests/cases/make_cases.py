@@ -102,3 +102,27 @@ model_case("model_ota_40db.txt", {"ota_gain_db": 40.0})
 model_case("model_dead_zone.txt", {"q_inject_50_fc": -0.05})
 model_case("model_missing.txt", drop=("q_window_fc",))
 model_case("model_garbled.txt", garble=("cw_pf",))
+
+
+# ---- Phase edges ----------------------------------------------------------------
+# Biphasic pulse of 30 uA with an exponential overshoot at each onset: A uA above
+# the setting, decaying with tau. Peak = 30 + A, charge above the setting in the
+# first microsecond = A tau (1 - exp(-1 us / tau)).
+def edge_trace(name, cath_extra, cath_tau, anod_extra, anod_tau):
+    cath_start, anod_start = 0.1e-3, 0.7e-3
+    fine = [np.linspace(t, t + 2e-6, 401) for t in (cath_start, anod_start)]
+    fine += [np.linspace(t + 2e-6, t + 20e-6, 181) for t in (cath_start, anod_start)]
+    time = np.unique(np.concatenate([np.arange(0, 1.5e-3, 1e-6)] + fine
+                                    + [np.array([t - 1e-9, t + 1e-9]) for t in (cath_start, 0.6e-3, anod_start, 1.2e-3)]))
+    cath = np.where((time > cath_start) & (time < 0.6e-3), 3.3, 0.0)
+    anod = np.where((time > anod_start) & (time < 1.2e-3), 3.3, 0.0)
+    zero = np.where(time > 1.3e-3, 3.3, 0.0)
+    after_cath = np.clip(time - cath_start, 0.0, None)
+    after_anod = np.clip(time - anod_start, 0.0, None)
+    current = np.where(cath > 0, -(30e-6 + cath_extra * 1e-6 * np.exp(-after_cath / cath_tau)), 0.0)
+    current += np.where(anod > 0, 30e-6 + anod_extra * 1e-6 * np.exp(-after_anod / anod_tau), 0.0)
+    write(name, ["time", "i(vel)", "v(cath)", "v(anod)", "v(zero)"], zip(time, current, cath, anod, zero))
+
+
+edge_trace("pulse_edge_cath_high.txt", 30.0, 100e-9, 15.0, 200e-9)
+edge_trace("pulse_edge_anod_high.txt", 15.0, 200e-9, 30.0, 100e-9)
