@@ -26,7 +26,8 @@ N 1720 100 1920 100 {}
 N 1920 100 2200 100 {}
 C {lab_wire.sym} 1120 100 0 0 {name=l1 lab=VDD}
 N 0 820 200 820 {}
-N 200 820 640 820 {}
+N 200 820 380 820 {}
+N 380 820 640 820 {}
 N 640 820 880 820 {}
 N 880 820 1040 820 {}
 N 1040 820 1360 820 {}
@@ -58,7 +59,22 @@ N 160 630 130 630 {}
 C {lab_pin.sym} 130 630 0 0 {name=l7 lab=VCN}
 N 200 630 250 630 {}
 C {lab_pin.sym} 250 630 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 170 0 0 {name=M4 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 750 0 0 {name=M2u[9:1] l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 380 780 380 820 {}
+N 340 750 310 750 {}
+C {lab_pin.sym} 310 750 0 0 {name=l103 lab=IDRV}
+N 380 750 430 750 {}
+C {lab_pin.sym} 430 750 0 1 {name=l104 lab=VSS}
+N 380 660 380 720 {}
+C {lab_wire.sym} 380 690 0 0 {name=l105 lab=ncopyu}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 630 0 0 {name=M3u[9:1] l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 340 630 310 630 {}
+C {lab_pin.sym} 310 630 0 0 {name=l106 lab=GN}
+N 380 630 430 630 {}
+C {lab_pin.sym} 430 630 0 1 {name=l107 lab=VSS}
+N 380 600 380 570 {}
+C {lab_pin.sym} 380 570 0 1 {name=l108 lab=PG}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 170 0 0 {name=M4,M4u[9:1] l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 200 140 200 100 {}
 N 200 170 250 170 {}
 C {lab_pin.sym} 250 170 0 1 {name=l9 lab=VDD}
@@ -67,7 +83,7 @@ N 60 170 60 450 {}
 N 60 450 200 450 {}
 N 200 200 200 260 {}
 C {lab_wire.sym} 200 230 0 0 {name=l10 lab=pref}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 290 0 1 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 290 0 1 {name=M5,M5u[9:1] l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 240 290 270 290 {}
 C {lab_pin.sym} 270 290 0 1 {name=l11 lab=VCP}
 N 200 290 150 290 {}
@@ -75,8 +91,9 @@ C {lab_pin.sym} 150 290 0 0 {name=l12 lab=VDD}
 N 200 320 200 450 {}
 N 200 450 200 600 {}
 C {lab_wire.sym} 200 540 0 0 {name=l13 lab=PG}
-T {M1 and M4 are 80 um2 units, 0.2 % sigma at 1 uA. M2 is the sink unit that feeds the anodic reference.
-M3 and M5 are cascode units, so the copy and the reference see the VDS of the sinks and sources.} 0 850 0 0 0.15 0.15 {}
+T {M1, M2 and M4 are 80 um2 units at 1 uA. The anodic copy is ten NMOS units (M2, M2u) into ten PMOS diode units
+(M4, M4u), 1600 um2, because a single pair set 0.5 % sigma of imbalance. Each unit is its own mismatch draw.
+M3, M3u, M5 and M5u are cascode units of 2 and 4 um2, so the copy and the reference see the VDS of the sinks and sources.} 0 850 0 0 0.15 0.15 {}
 
 T {---- Cascode bias ----} 480 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 750 0 0 {name=M6 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -124,7 +141,7 @@ C1 and C2 hold 0.6 pF each for the reference cascodes M3 and M5, whose gates nev
 
 T {---- Output stage ----} 1280 0 0 0 0.3 0.3 {}
 T {Sources above ELEC, sinks below. Each cascode gate ramps to its bias or is clamped to the rail, so the mirrors stay biased between phases.} 1280 35 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 750 0 0 {name=M10 l=20u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 750 0 0 {name=M10,M10u[9:1] l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1360 780 1360 820 {}
 N 1320 750 1290 750 {}
 C {lab_pin.sym} 1290 750 0 0 {name=l21 lab=IDRV}
@@ -132,12 +149,12 @@ N 1360 750 1410 750 {}
 C {lab_pin.sym} 1410 750 0 1 {name=l22 lab=VSS}
 N 1360 670 1360 720 {}
 C {lab_wire.sym} 1360 695 0 0 {name=l23 lab=sink1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 640 0 1 {name=M11 l=1u w=2u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 640 0 1 {name=M11,M11u[9:1] l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1360 640 1310 640 {}
 C {lab_pin.sym} 1310 640 0 0 {name=l24 lab=VSS}
 N 1400 640 1620 640 {}
 C {lab_wire.sym} 1500 640 0 0 {name=l25 lab=GC1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2220 750 0 1 {name=M12 l=20u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2220 750 0 1 {name=M12,M12u[19:1] l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2200 780 2200 820 {}
 N 2240 750 2270 750 {}
 C {lab_pin.sym} 2270 750 0 1 {name=l26 lab=IDRV}
@@ -145,12 +162,12 @@ N 2200 750 2150 750 {}
 C {lab_pin.sym} 2150 750 0 0 {name=l27 lab=VSS}
 N 2200 670 2200 720 {}
 C {lab_wire.sym} 2200 695 0 0 {name=l28 lab=sink2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 640 0 0 {name=M13 l=1u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 640 0 0 {name=M13,M13u[19:1] l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2200 640 2250 640 {}
 C {lab_pin.sym} 2250 640 0 1 {name=l29 lab=VSS}
 N 1920 640 2160 640 {}
 C {lab_wire.sym} 2040 640 0 0 {name=l30 lab=GC2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 170 0 0 {name=M14 l=10u w=8u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 170 0 0 {name=M14,M14u[9:1] l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1360 140 1360 100 {}
 N 1320 170 1290 170 {}
 C {lab_pin.sym} 1290 170 0 0 {name=l31 lab=PG}
@@ -158,7 +175,7 @@ N 1360 170 1410 170 {}
 C {lab_pin.sym} 1410 170 0 1 {name=l32 lab=VDD}
 N 1360 200 1360 250 {}
 C {lab_wire.sym} 1360 225 0 0 {name=l33 lab=source1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 280 0 1 {name=M15 l=1u w=4u ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 280 0 1 {name=M15,M15u[9:1] l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1360 280 1310 280 {}
 C {lab_pin.sym} 1310 280 0 0 {name=l34 lab=VDD}
 N 1400 280 1620 280 {}
@@ -168,7 +185,7 @@ N 1360 460 1360 610 {}
 N 1360 460 2200 460 {}
 N 2200 460 2460 460 {}
 C {lab_wire.sym} 2320 460 0 0 {name=l36 lab=ELEC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2220 170 0 1 {name=M16 l=10u w=8u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2220 170 0 1 {name=M16,M16u[19:1] l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2200 140 2200 100 {}
 N 2240 170 2270 170 {}
 C {lab_pin.sym} 2270 170 0 1 {name=l37 lab=PG}
@@ -176,14 +193,15 @@ N 2200 170 2150 170 {}
 C {lab_pin.sym} 2150 170 0 0 {name=l38 lab=VDD}
 N 2200 200 2200 250 {}
 C {lab_wire.sym} 2200 225 0 0 {name=l39 lab=source2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2180 280 0 0 {name=M17 l=1u w=4u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 280 0 0 {name=M17,M17u[19:1] l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2200 280 2250 280 {}
 C {lab_pin.sym} 2250 280 0 1 {name=l40 lab=VDD}
 N 1920 280 2160 280 {}
 C {lab_wire.sym} 2040 280 0 0 {name=l41 lab=GP2}
 N 2200 310 2200 460 {}
 N 2200 460 2200 610 {}
-T {M10 and M14 are ten units, 10 uA. M12 and M16 are twenty more, 20 uA with ISEL.
+T {M10 and M14 are rows of ten 80 um2 units, 10 uA. M12 and M16 are rows of twenty more, 20 uA with ISEL, 4800 um2 in all.
+Every unit is an instance of its own (M10u[9:1] and so on), so the arrays mismatch as drawn units.
 M11, M13, M15 and M17 are cascode and switch at once, VDSAT 0.13 V in the sink and 0.14 V in the source.} 1280 850 0 0 0.15 0.15 {}
 
 T {---- Enable logic ----} 0 980 0 0 0.3 0.3 {}
@@ -409,6 +427,46 @@ C {lab_pin.sym} 2650 490 0 0 {name=l88 lab=VDD}
 N 2700 520 2700 560 {}
 T {M50 with M51 is under 1 kOhm at VMID, slow corner.
 M51 is twice M50 for equal strength.} 2380 600 0 0 0.15 0.15 {}
+
+T {---- Copy enable ----} 2880 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2980 180 0 0 {name=M56 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3000 150 3000 120 {}
+C {lab_pin.sym} 3000 120 0 0 {name=l109 lab=VDD}
+N 3000 180 3050 180 {}
+C {lab_pin.sym} 3050 180 0 1 {name=l110 lab=VDD}
+N 2960 180 2930 180 {}
+C {lab_pin.sym} 2930 180 0 0 {name=l111 lab=VCP}
+N 3000 210 3000 230 {}
+C {lab_wire.sym} 3000 220 0 0 {name=l112 lab=rampc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2980 260 0 0 {name=M57 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3000 260 3050 260 {}
+C {lab_pin.sym} 3050 260 0 1 {name=l113 lab=VDD}
+N 2960 260 2930 260 {}
+C {lab_pin.sym} 2930 260 0 0 {name=l114 lab=ANODB}
+N 3000 290 3000 320 {}
+N 3000 320 3000 350 {}
+C {lab_wire.sym} 3000 305 0 0 {name=l115 lab=GN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 380 0 0 {name=M58 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2960 380 2960 320 {}
+N 2960 320 3000 320 {}
+N 3000 410 3000 440 {}
+C {lab_pin.sym} 3000 440 0 0 {name=l116 lab=VSS}
+N 3000 380 3040 380 {}
+C {lab_pin.sym} 3040 380 0 1 {name=l117 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 380 0 0 {name=M59 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3220 350 3220 320 {}
+C {lab_pin.sym} 3220 320 0 0 {name=l118 lab=GN}
+N 3180 380 3150 380 {}
+C {lab_pin.sym} 3150 380 0 0 {name=l119 lab=ANODB}
+N 3220 410 3220 440 {}
+C {lab_pin.sym} 3220 440 0 0 {name=l120 lab=VSS}
+N 3220 380 3270 380 {}
+C {lab_pin.sym} 3270 380 0 1 {name=l121 lab=VSS}
+T {M2u and M3u, nine of the ten copy units, conduct only in the anodic phase,
+so the rest current stays at M2's 1 uA and the extra 9 uA flows only while the source is on.
+M56 charges GN at 0.25 uA through M57 and M58, a copy of M9, holds it at VCN's level.
+M59 clears GN outside the phase, so M2u sit in triode with their drains at VSS.
+ZERO can't serve as the enable, because it is low at rest.} 2880 480 0 0 0.15 0.15 {}
 
 T {---- Edge charge compensation ----} 2380 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2440 800 0 0 {name=C3 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}

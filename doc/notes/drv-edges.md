@@ -59,19 +59,29 @@ on the new one. With the step limit, neither method shows ringing: the largest s
 trace once, so the zigzag is the integration method's, and the ringing of about 5 uA seen before came from the
 trapezoidal rule with the deck's unlimited step.
 
-## 4 Open: power-up at tt
+## 4 Power-up at tt
 
-With this driver, `powerup` at tt stops with "Timestep too small" at 235.0 us (node zl named), where pwrok
-trips during the VDDD ramp. No node was found outside the rails in the last accepted points. The old driver
-runs the same deck to its end (1.72e-5 nC), slow and fast run with the new one (1.99e-5 and 1.50e-5 nC), and
-the tt deck with `method=gear` runs to 1.73e-5 nC. Removing C3 and C4 moved the stop to 235.25 us only.
+With this driver, `powerup` at tt stopped with "Timestep too small" at 235.0 us. The cause lies in the zero
+shifter, not in the driver, and is described in the note on the driver's power-up stop.
 
-## 5 Open: ten-unit anodic mirrors
+## 5 Ten-unit anodic copy
 
-The anodic path's NMOS copy (M2) and PMOS diode (M4) are still single devices. Ten repeated units of the
-output unit's size keep the ratio only as a series-parallel stack at the same current. Built as 2 parallel
-by 5 series, each 800 um2, the systematic imbalance at tt and 30 uA was 2.34 %; as 5 parallel by 2 series
-(a 2.5 uA copy) it was 1.50 %. The stack's top unit alone sees channel-length modulation, so a stack carries
-less current than a single unit at the same gate voltage, and the error grows with the depth of the stack.
-Ten parallel units would need a 10 uA copy, 9 uA more than the quiescent budget holds. These were runs of
-a test netlist, not of the schematic.
+The anodic copy is now ten NMOS units into ten PMOS diode units, nine of them on only in the anodic phase
+(note on the anodic copy). They leave triode at the anodic onset, together with the source units, and raise
+IDRV and the copy current for a few microseconds. The anodic peak at 30 uA rose from 1.08 to 1.14 times the
+setting, while the cathodic onset no longer shares its edge with anything new. The table gives the figures
+from `signoff sim signoff/pixel.toml drv_balance --corner tt,slow,fast --at isel=0,1 --samples 0`.
+
+| Corner | isel | Cathodic peak, uA | Anodic peak, uA | Edge ratio | Imbalance, % |
+|---|---|---|---|---|---|
+| tt   | 0 | 10.23 | 11.06 | 1.077 | 0.108 |
+| tt   | 1 | 31.92 | 35.09 | 1.139 | 0.060 |
+| slow | 0 | 10.18 | 11.02 | 1.079 | 0.102 |
+| slow | 1 | 31.60 | 34.83 | 1.137 | 0.073 |
+| fast | 0 | 10.29 | 11.11 | 1.075 | 0.136 |
+| fast | 1 | 32.58 | 35.30 | 1.139 | 0.023 |
+
+Earlier trials with stacks of the unit are kept here for reference. Built as 2 parallel by 5 series, each
+800 um2, the systematic imbalance at tt and 30 uA was 2.34 %, and as 5 parallel by 2 series (a 2.5 uA copy)
+it was 1.50 %. The stack's top unit alone sees channel-length modulation, so a stack carries less current
+than a single unit at the same gate voltage. These were runs of a test netlist, not of the schematic.
