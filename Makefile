@@ -241,3 +241,37 @@ $(LAYOUT): layout/vco_core.tcl
 # The picture in doc/ is generated from the GDS by scripts/layout_png.py
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) $(KIT)/libs.tech/klayout/tech/sg13g2.lyp doc/vco_core_layout.png
+
+# ---- Driver balance under mismatch ----------------------------------------------
+# drv_balance and drv_ratio with the same 50 seeds at slow and 30 uA, outside
+# CI; both benches instance the same devices in the same order, so a seed
+# draws the same mismatch in each. Results are kept in doc/drv-runs.md.
+DRV_SAMPLES ?= 50
+DRV_OUT     ?= build/drv-mc
+DRV_MC      := $(DRV_OUT)/spec
+
+.PHONY: drv-mc drv-train
+drv-mc: netlists
+	$(SIGNOFF) sim signoff/drvsim.toml drv_balance drv_ratio --corner slow --at isel=1 \
+	  --samples $(DRV_SAMPLES) -j 2 --out $(DRV_OUT)
+	$(PYTHON) -m pixel.drvmc $(DRV_MC)/drv_balance $(DRV_MC)/drv_ratio
+
+# Pulse train at 476 Hz and 30 uA at each corner, and the drv-mc sample of
+# largest imbalance at slow. signoff sim runs samples from the first seed on,
+# so that sample's deck is drv_balance's assembled deck of the same seed with
+# the train's circuit in place of the pulse's. Run drv-mc first.
+TRAIN_CORNERS ?= tt,slow,fast
+TRAIN_OUT     ?= build/drv-train
+TRAIN_SAMPLE  := $(TRAIN_OUT)/sample
+
+drv-train: netlists
+	$(SIGNOFF) sim signoff/drvsim.toml drv_train --corner $(TRAIN_CORNERS) --at isel=1 \
+	  -j 2 --out $(TRAIN_OUT)
+	sample=$$($(PYTHON) -m pixel.drvmc --worst $(DRV_MC)/drv_balance $(DRV_MC)/drv_ratio) && \
+	rm -rf $(TRAIN_SAMPLE) && mkdir -p $(TRAIN_SAMPLE) && \
+	cp $(DRV_MC)/drv_balance/$$sample/cells.spice $(TRAIN_SAMPLE)/ && \
+	{ sed '/^\.include cells\.spice$$/q' $(DRV_MC)/drv_balance/$$sample/run.sp; \
+	  sed 1d benches/drv_train.sp; } > $(TRAIN_SAMPLE)/run.sp && \
+	echo "$$sample" > $(TRAIN_SAMPLE)/sample
+	cd $(TRAIN_SAMPLE) && SPICE_USERINIT_DIR=$(abspath $(DRV_OUT))/spice ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m pixel.drvmc --residual $(TRAIN_OUT)/spec/drv_train/*/run.log $(TRAIN_SAMPLE)/run.log

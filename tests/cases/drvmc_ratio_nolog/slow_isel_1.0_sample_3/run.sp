@@ -1,0 +1,2 @@
+drv_ratio
+.end

@@ -96,3 +96,30 @@ commit e828aa2:
 
 The extracted core met every row at every crossing. Its full-scale step is about 3 % above the schematic's,
 because the sampling array's wiring adds about 3 fF to CS,on.
+
+### 3.2 The dark path and the driver under mismatch
+
+The front end was resized for the dark level under mismatch (rstref biased from a copy of the pixel's sink,
+larger sinks, a larger buffer pair and fold sinks), the bench dark_level was added, and the driver got ramped
+cascode gates and an anodic copy of ten units. Their benches were run again at the crossings on 2026-12-23,
+the front end on the work tree that commit fec469f carries and the driver on that of commit 66388fe:
+
+    signoff sim crossings/crossings.toml buf_dc buf_pm sh_droop pix_fs dark_level \
+      --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2
+    signoff sim crossings/crossings.toml drv_balance \
+      --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2
+
+| Block       | Bench       | Figure (unit)                       | Limit       | ss_cold | ff_hot_low | ss_bcs  | ff_wcs  | Status |
+|-------------|-------------|-------------------------------------|-------------|---------|------------|---------|---------|--------|
+| bias, buf   | buf_dc      | buffer error err_mv (mV)            | at most 10  | 0.056   | 0.173      | 0.056   | 0.256   | met    |
+| buf         | buf_pm      | phase margin pm_deg (deg)           | at least 55 | 65.47   | 67.04      | 63.57   | 69.77   | met    |
+| sh          | sh_droop    | droop_mv at 70 C (mV)               | at most 10  | 0.047   | 0.021      | 0.034   | 0.084   | met    |
+| front end   | dark_level  | dark level dark_abs_mv (mV)         | at most 10  | 2.03    | 2.22       | 1.90    | 2.22    | met    |
+| pix, rstref | pix_fs      | full-scale signal signal_v (V)      | no row      | 0.958   | 0.957      | 0.958   | 0.956   |        |
+| pix, rstref | pix_fs      | dark reading dark_mv (mV)           | no row      | -2.78   | -3.08      | -2.69   | -3.10   |        |
+| drv         | drv_balance | imbalance_pct, isel = 0 (%)         | at most 3   | 0.087   | 0.076      | 0.072   | 0.172   | met    |
+| drv         | drv_balance | imbalance_pct, isel = 1 (%)         | at most 3   | 0.088   | 0.081      | 0.102   | 0.012   | met    |
+| drv         | drv_balance | edge_ratio, isel = 0                | at most 1.5 | 1.079   | 1.075      | 1.080   | 1.074   | met    |
+| drv         | drv_balance | edge_ratio, isel = 1                | at most 1.5 | 1.135   | 1.138      | 1.136   | 1.137   | met    |
+
+Every row was met at every crossing, and the least cascode margin of the driver stayed at 175 mV.
