@@ -125,15 +125,19 @@ def phase_edge(time, current, start, stop):
     return setting, peak, excess
 
 
-def edges(time, current, cath, anod, level):
-    cathodic = pulses(time, cath, level)
+def phases(time, cath, anod, level, after=-math.inf):
+    """First whole cathodic phase that starts after AFTER, and the anodic one after it."""
+    cathodic = [p for p in pulses(time, cath, level) if p[0] > after]
     if not cathodic:
         raise TraceError("no whole cathodic phase")
-    cath_start, cath_stop = cathodic[0]
-    anodic = [p for p in pulses(time, anod, level) if p[0] > cath_stop]
+    anodic = [p for p in pulses(time, anod, level) if p[0] > cathodic[0][1]]
     if not anodic:
         raise TraceError("no whole anodic phase after the cathodic one")
-    anod_start, anod_stop = anodic[0]
+    return cathodic[0], anodic[0]
+
+
+def edges(time, current, cath, anod, level):
+    (cath_start, cath_stop), (anod_start, anod_stop) = phases(time, cath, anod, level)
     figures = {}
     ratios = []
     for name, (start, stop) in (("cath", (cath_start, cath_stop)), ("anod", (anod_start, anod_stop))):
@@ -168,14 +172,7 @@ def chain(time, signal, evt, cath, anod, zero, level):
         "rate_err_pct": abs(rate - expected) / FULL_SCALE_HZ * 100.0,
     }
 
-    cathodic = [p for p in pulses(time, cath, level) if p[0] > second]
-    if not cathodic:
-        raise TraceError("no whole pulse after the second event")
-    cath_start, cath_end = cathodic[0]
-    anodic = [p for p in pulses(time, anod, level) if p[0] > cath_end]
-    if not anodic:
-        raise TraceError("no whole anodic phase")
-    anod_start, anod_end = anodic[0]
+    (cath_start, cath_end), (anod_start, anod_end) = phases(time, cath, anod, level, after=second)
     zeroes = [p for p in pulses(time, zero, level) if p[0] >= anod_end - 1e-6]
     if not zeroes:
         raise TraceError("no whole Zero phase")
