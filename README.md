@@ -139,6 +139,9 @@ The test command is `make test` (the Python tests). One bench at one corner runs
 | `make standin-iq` | iq on the stand-in model at tt, also run by CI | section 3 above |
 | `make layout`, `make layout-png` | the drawn core's GDS and its picture | section 2 above |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | "Corner crossings" |
+| `make dark-mc` | dark_level with 60 mismatch samples a corner, and the dark rate from them | datasheet, section 5.1 |
+| `make drv-mc` | drv_balance with 50 mismatch samples at slow and 30 uA, beside the DC current ratio of the same seeds | "Driver runs under mismatch and at the highest rate" |
+| `make drv-train` | pulses back to back at the highest rate, residual charge before each Zero | the same document |
 | `make seq_tb` | the logic's self-checking Icarus benches | printed counts |
 | `make flow` | the logic through the kit's stock OpenROAD flow, as the bench seq_flow does | printed slack and violations |
 
@@ -156,7 +159,8 @@ none.
 | chain, 28 ms, stand-in, slow and fast, drawn core | 7521 and 5327 s of CPU |
 | iq, 3.5 ms, stand-in, tt | 627 s of CPU (662 to 764 s on the drawn core, machine loaded) |
 | vco_fs, 33 ms, kit's model, tt and fast, drawn core | about 112 min of wall time each, machine loaded |
-| model bench, each corner | about 30 s of CPU |
+| model bench, each corner | 100 to 150 s of wall time (vco_cmp and its down shifters on OUT) |
+| drv_balance, each run | about 25 s of wall time (step limited to 50 ns) |
 | seq_flow, both logic blocks | about 80 s of wall time on 2 cores |
 | vco_fs, 33 ms, kit's model, tt | about 78 min of wall time |
 | vco_recover, 25 ms, kit's model, tt | about 60 min of wall time |
