@@ -39,8 +39,10 @@ rmid     vmids    vmid     100
 * the default relative tolerance of 1e-3 the anodic turn-on at tt came about
 * 1 us late in the solution (0.36 % against 0.006 %), so it is tightened tenfold.
 .option reltol=1e-4
-* A 50 ns step limit resolves the current at each onset for the edge figures.
-.tran 1u 1200u 0 50n
+* A 200 ns step limit resolves the current at each onset for the edge figures.
+* At tt it gave the imbalance within 0.0003 % and the edge ratio within 0.001
+* of a 50 ns limit, in a third of the time.
+.tran 1u 1200u 0 200n
 .control
 save i(velec) v(cath) v(anod) v(zero) v(elec) v(vdd) v(isel)
 + v(xdrv.sink1) v(xdrv.sink2) v(xdrv.source1) v(xdrv.source2)

@@ -40,8 +40,11 @@ rmid     vmids    vmid     100
 
 * The residual is a few hundredths of a percent of the phase charge, so the
 * tolerance and step limit are drv_balance's: reltol 1e-4 places each phase
-* onset to well under a microsecond, and 50 ns resolves the onsets.
-.option reltol=1e-4
+* onset to well under a microsecond, and 50 ns resolves the onsets. At slow
+* the seventh anodic onset stopped with the step collapsed on VDDD's branch
+* current under the default abstol; the electrode's 100 nF stamps a large
+* conductance at a short step, so abstol is 1e-10, as in the chain.
+.option reltol=1e-4 abstol=1e-10
 .tran 1u 16.84m 0 50n
 .control
 save v(e2) v(vmid) i(velec)
