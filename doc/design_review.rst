@@ -15,8 +15,10 @@ R1     fatal     Integrator stepped down, so OUT never reached   CS on VDARK in 
                                                                                                                                                -1000.1/+997.8 mV (tt, slow, fast); fs_100 met at
                                                                                                                                                every corner outside CI, slow with looser step
                                                                                                                                                control (listed, 'tool:')
-R2     fatal     Five-transistor buffer could not raise the      Folded-cascode OTA                        buf_dc at every corner              0.27, 0.18 and 0.41 mV (tt, slow, fast) against 10
-                 follower gate                                                                                                                 mV
+R2     fatal     Five-transistor buffer could not raise the      Folded-cascode OTA                        buf_dc at every corner              buf_dc with 12 mismatch samples a corner: worst
+                 follower gate                                                                                                                 2.32, 2.11 and 2.66 mV (tt, slow, fast) against 10
+                                                                                                                                               mV, offset sigma 1.13 to 1.22 mV, after the resizing
+                                                                                                                                               of N1 below (CI run named in the README)
 R3     serious   Thresholds outside the comparator input ranges  Switched-capacitor comparators, auto-     vco_cmp at every corner             8.4, 4.4 and 12.3 mV (tt, slow, fast) against 20 mV,
                                                                  zeroed                                                                        decisions read at the end of P2 (CI run named in the
                                                                                                                                                README)
@@ -32,10 +34,11 @@ R6     fatal     Up shifters undefined while VDDD is absent      pwrok clamps ev
                                                                  its reset state                                                               against 0.15 nC, latches forced both ways
 R7     serious   Reset in mid-pulse left charge on the           Asynchronous reset to ZERO = 1, and Zero  seq_tb reset case, reset_pulse      seq_tb met; 0.049, 0.054 and 0.047 nC left (tt,
                  electrode                                       held 60 cycles after reset                                                    slow, fast) against 0.15 nC
-R8     serious   Stacked cascode sink sagged at slow, 30 uA      Low-voltage cascodes                      drv_balance cascode margin          Least cascode margin 175.4 mV (slow, 30 uA) and
-                                                                                                                                               166.6 mV over the mismatch runs; imbalance 0.039 %
-                                                                                                                                               worst at every corner and 1.73 % worst over 72
-                                                                                                                                               mismatch runs (CI run named in the README)
+R8     serious   Stacked cascode sink sagged at slow, 30 uA      Low-voltage cascodes                      drv_balance cascode margin          Least cascode margin 175.1 mV (tt and slow) and
+                                                                                                                                               165.9 mV over the mismatch runs; imbalance 0.136 %
+                                                                                                                                               worst at every corner and 0.48 % worst over 72
+                                                                                                                                               mismatch runs, with the ten-unit anodic copy of N3
+                                                                                                                                               below (CI run named in the README)
 R9     serious   Chain and mismatch runs over the CPU budget     Shorter chain, 2 ms slice timed first     chain CPU time in the README        open: the whole VCO costs 90 to 160 s of CPU a
                                                                                                                                                simulated millisecond and the chain 210 to 290 s on
                                                                                                                                                the stand-in (5863 s for 28 ms at tt, 8228 s at
@@ -102,10 +105,9 @@ L5     serious   The whole channel did not run at all            Chain starts fr
                                                                  to N7                                                                         runs to its end with 0.13, 0.16 and 0.33 % (tt,
                                                                                                                                                slow, fast) against 20 % (stand-in figures); 'tool:'
                                                                                                                                                rows main_tt and main_all
-L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         72 of 72, worst 1.73 % (slow, 30 uA, sample 4) in
-                 cathodic turn-on                                switches take a delayed copy of CATH and                                      the CI run named in the README; 0.73 % before M17
-                                                                 ANOD                                                                          was added to the up shifters, which changed the
-                                                                                                                                               draws; 71 of 72 before N2
+L6     serious   One of 72 driver mismatch runs stopped at the   ISEL sets static switches only; the pass  imbalance_mc gives 72 of 72         72 of 72, worst 0.48 % (fast, 10 uA, sample 12) in
+                 cathodic turn-on                                switches take a delayed copy of CATH and                                      the CI run named in the README, with the driver of
+                                                                 ANOD                                                                          N3 below; 1.73 % with the single-device copy
 L7     minor     VCO schematics written by a program as rows of  Schematic writer retired; the .sch files  Netlists compared line by line      Writer removed; vco_core and vco_cmp redrawn with
                  devices                                         are the sources                           before and after the redraw         their pairs, mirrors, cascodes and each switch
                                                                                                                                                beside its capacitor; both netlists unchanged,
@@ -192,4 +194,103 @@ W11    minor     The whole VCO's power-up stopped on the kit's   VDDD rises in 1
                  detector switched (234.9 us), and with the                                                                                    (listed as vco_powerup_ramp)
                  bench's bias sources ramping with VDD (PB at
                  -0.35 V, 3 us)
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+
+The drawn core and the dark path, the driver and the model were then read again as netlists and run, with
+mismatch samples at every corner. The findings M1 to M5 and N1 to N7 are entered below. M2, M4 and M5 are
+repaired with the drawn blocks of the next layout work and stay open until then. Results come from `signoff
+sim` runs of the work tree on 2026-12-23 and 2026-12-24, and from the CI run named in the README where the
+README's table gives the same row.
+
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+Id     Severity  Failing case                                    Fix                                       Test or run                         Result
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+M1     minor     The agreement figure's transistor side was the  The model's core deck carries vco_cmp on  model bench at tt, slow and fast;   Model bench with vco_cmp and its down shifters on
+                 core's step over its window on bench phases     OUT; the datasheet gives the model's      datasheet table                     OUT: agree_pct 0.116, 0.073 and 0.158 % (tt, slow,
+                 without vco_cmp on OUT, so charge that the      full-scale rate beside the whole VCO's                                        fast); model full-scale rate against the whole VCO
+                 comparators take would not show                 at each corner                                                                outside CI within 0.04 % at every corner (datasheet
+                                                                                                                                               section 5.3)
+M2     minor     The sampling array's wiring adds 3.2 fF to      CS drawn so that the extracted CS,on is   fs_100 within 1 % of 100 Hz at tt   Open: repaired with the drawn blocks (the next
+                 each 100 fF CS, so the full-scale rate is       the design value                          on the extracted core               layout work); the model gives 103.1 Hz at tt today
+                 102.5 to 103.7 Hz, +3 % against the drawn
+                 ratio
+M3     minor     At 30 uA the electrode current peaked at 90.7   Output cascode gates ramped over about 1  drv_balance edge peak and excess    Own row drv_edge: peak over setting at most 1.079
+                 uA at the cathodic onset and 66 uA at the       us from their own 0.25 uA sources; 0.3    charge; own row drv_edge at every   (10 uA) and 1.139 (30 uA) at tt, slow and fast,
+                 anodic onset, 6.5 pC above the setting in the   pF from IDRV and PG to the enables takes  corner and both settings            1.138 at the crossings; with a 50 ns step limit gear
+                 first microsecond                               back the gate-line charge                                                     and the trapezoidal rule give the same peaks, so the
+                                                                                                                                               5 uA ringing was the integration method's (note
+                                                                                                                                               "Driver: current overshoot at each phase onset")
+M4     minor     11 of 15 schematics are rows of devices joined  Draw each with wires and its topology     Reading each schematic              Open: pix and rstref redrawn with wires; bias, sh,
+                 by net labels, and five up-shifter variants     visible; keep a variant only where its                                        pwrok, lvldn and the up-shifter variants wait for
+                 stand where the plan names one cell             circuit differs                                                               the layout work (listed as drawn_blocks)
+M5     minor     The extracted core has two instances named X2   Unique names in the layout script's       Reading the extracted netlist       Open: repaired with the drawn blocks (the next
+                 (the dummy capacitors)                          labels                                                                        layout work)
+N1     serious   buf's offset under mismatch: sigma 6.15 to      Pair 24 by 3 um, fold sinks 7 by 16 um,   buf_dc with 12 samples a corner,    buf_dc with 12 samples: offset sigma 1.17, 1.13 and
+                 6.21 mV and worst 13.1 to 13.3 mV in 40         PMOS mirror 3 by 6 um, C1 21 by 21 um     sample sigma printed                1.22 mV, worst 2.32, 2.11 and 2.66 mV (tt, slow,
+                 samples, against the own row's 10 mV, which                                                                                   fast) against 10 mV; buf_pm 66.7, 67.1 and 66.3 deg
+                 ran without samples
+N2     serious   No row judged the dark level: VDARK - VIN had   rstref's replica current from a copy of   Own row dark_level with 12 samples  dark_level, 12 samples: sigma 1.86, 1.84 and 1.95
+                 a sigma of 12.0 to 12.5 mV, so at +3 sigma a    the pixel's sink through a PMOS mirror;   a corner; dark rate in the          mV, worst 5.41 mV against 10 mV; 60 samples (make
+                 dark pixel fires at 3.7 Hz                      sinks 4.7 by 16 um; follower 2 by 5 um;   datasheet                           dark-mc): sigma 2.49, 2.36 and 2.44 mV, worst 8.32
+                                                                 replica of nine follower units                                                mV. The follower's share is 1.94 mV against its 1.2
+                                                                                                                                               mV, set by the photodiode's capacitance (note "Dark
+                                                                                                                                               level under mismatch")
+N3     serious   The anodic path's two single mirrors set the    Anodic copy of ten units into ten diode   imbalance_mc sample sigma; 50       imbalance_mc: sample sigma 0.13 to 0.21 %, worst
+                 imbalance: 0.55 % sigma in 60 DC samples, and   units, nine enabled in the anodic phase   samples at slow, 30 uA, beside the  0.48 % of 72 (fast, 10 uA); make drv-mc, 50 samples
+                 imbalance_mc's worst of 1.73 % lay 3.1 sigma    only; every output row built of unit      DC ratio of the same seeds (make    at slow and 30 uA: mean -0.048 %, sigma 0.185 %,
+                 out                                             instances                                 target)                             worst -0.420 %, DC ratio sigma 0.185 %, the
+                                                                                                                                               transient's share -0.078 % with a sigma of 0.0025 %
+                                                                                                                                               ("Driver runs under mismatch and at the highest
+                                                                                                                                               rate")
+N4     minor     drv_balance drove ZERO through lvlup with VOK   The bench uses lvluph and the real pwrok  Reading the bench                   drv_balance drives CATH and ANOD through lvlup and
+                 tied to VDD, not the channel's shifter and VOK                                                                                ZERO through lvluph, with VOK from pwrok
+N5     minor     sh_droop held 0.8 and 1.3 V only, not 0.3 V     A third channel at 0.3 V with GUARD       sh_droop at every corner            0.002, 0.007 and 0.017 mV at 0.3 V (tt, slow, fast,
+                 (full light)                                    driven by its buffer                                                          70 C); droop_mv, the worst of 0.3, 0.8 and 1.3 V,
+                                                                                                                                               0.052, 0.091 and 0.024 mV against 10 mV
+N6     minor     Zero lasts about 0.95 of the electrode's time   The steady-state residual at the highest  Several pulses back to back,        make drv-train, eight pulses at 476 Hz and 30 uA:
+                 constant, so part of each pulse's residual      rate is stated in the datasheet           residual before each Zero (make     steady-state residual -0.0158, -0.0195 and -0.0065
+                 stays                                                                                     target)                             nC (tt, slow, fast), -0.108 nC in the worst of 50
+                                                                                                                                               mismatch samples at slow; slow needed abstol 1e-10
+                                                                                                                                               (note "Driver pulse train: slow stops at the seventh
+                                                                                                                                               anodic onset")
+N7     minor     pwrok trips at VDDD = 0.82 to 0.94 V with no    Own row pwrok_trip: mean and 3 sigma of   pwrok trip point with 12 samples    Mean 0.895, 0.949 and 0.832 V, sample sigma 25.4,
+                 mismatch run behind it                          12 samples between 0.75 and 1.08 V at     at slow (own row)                   25.9 and 24.9 mV; 3 sigma reaches 0.971, 1.026 and
+                                                                 every corner                                                                  0.906 V (tt, slow, fast), so the trip point was not
+                                                                                                                                               moved; the sigma comes mostly from PB's current
+                                                                                                                                               (note "Power-good trip point under mismatch")
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+
+The review of the cluster plan found C1 to C5. The cluster is not built yet, so each stays open, listed in
+`signoff/pending`.
+
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+Id     Severity  Failing case                                    Fix                                       Test or run                         Result
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+C1     fatal     The neighbours' weighted currents and the       Sender's IO outputs sink from the         lat_null, lat_unity,                Open: the cluster is not built (listed as cluster)
+                 pixel's own copy flowed the same way into       neighbours' ISUM; a 48:48 turn-around     cluster_pattern
+                 ISUM, so uniform light at k = 8 gave S'c = 2    sources the own copy
+                 Sc in place of 0
+C2     serious   ISUM as a high-impedance node in a loop with    ISUM is the virtual ground of one         lat_pm, lat_settle                  Open: the cluster is not built (listed as cluster)
+                 the OTA's output pole and the replica G' had    integrating loop, Miller capacitor of
+                 nearly no phase margin                          about 1 pF from VINL to ISUM
+C3     serious   Weak-inversion units of 2 by 10 um give a       Long, narrow units in strong inversion;   lat_null_mc, 12 samples a corner    Open: the cluster is not built (listed as cluster)
+                 full-attenuation residual of 3.9 % at 3 sigma   G and G' sized for their offset
+C4     serious   The MIM alone exceeds the anchor's hexagonal    Decide halving the VCO's capacitors from  Floorplan area and pitch; lat_pm    Open: no floorplan and no cluster yet (listed as
+                 tile, and the first ISUM wire load was half of  a floorplan; wire loads of 100 fF on IO   and cluster_pattern at 0.8 pF       cluster and drawn_blocks)
+                 what 220 um gives                               and 0.8 pF on ISUM until then
+C5     serious   A square-law transconductor gives S' = sqrt(1   G on an element whose even-order terms    lat_gm, lat_weight                  Open: the cluster is not built (listed as cluster)
+                 - W) at full scale, 8 % wrong at k = 8          cancel, at most 4 % nonlinear
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+
+Reading the driver's power-up run found one more fault, in the up shifters, entered below.
+
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+Id     Severity  Failing case                                    Fix                                       Test or run                         Result
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+X1     minor     In lvluph and lvluphl the node ymid, between    An NMOS from ymid to VSS gated by Q (0.5  powerup at every corner; fine-step  Open (listed as lvl_ymid); powerup is met at every
+                 the output pull-down and its VOK switch, has    by 0.45 um let that run finish at tt);    runs of the shifters                corner with the present driver
+                 no DC path while VOK and QB are low; in         made with the redrawn up shifters
+                 powerup at tt it sat at 1.66 V in the two
+                 driver copies that stopped with an earlier
+                 driver
 =====  ========  ==============================================  ========================================  ==================================  ====================================================

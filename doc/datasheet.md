@@ -94,24 +94,27 @@ Source column names a run outside CI. "Extracted" means the drawn vco_core's ext
 | Full-scale rate, 100 Hz range, 1.0 V, two periods | 80 to 120 Hz | 103.09 Hz (tt), 102.56 Hz (slow), 103.63 Hz (fast) | all | extracted, kit's model, outside CI (make whole); slow with chgtol 1e-13 and xtrtol 14 ("Whole-VCO and whole-channel runs", section 2) |
 | Range ratio of the step charge, 16 mismatch samples | 1.94 to 2.06 | 2.0084 | tt, sample 1 | extracted |
 | Step nonlinearity, 0.1 to 1.0 V | at most 0.5 % | 0.037 % | slow | extracted |
-| Average-rate INL, 100 Hz range | at most 1 % | 0.051 % | slow | model |
-| Average-rate INL, 50 Hz range | at most 1 % | 0.022 % | slow | model |
-| Model against transistors, full scale, 100 Hz range | at most 3 % | 0.14 % | fast | model and extracted |
-| Range below full scale within 10 % of the fit, 50 Hz range (stretch) | at least 34 dB | 38.3 dB | tt | model |
-| Hold droop over 100 ms at 70 C | at most 10 mV | 0.107 mV | tt | schematic |
-| Buffer phase margin | at least 55 deg | 78.4 deg | fast | schematic |
+| Average-rate INL, 100 Hz range | at most 1 % | 0.030 % | fast | model |
+| Average-rate INL, 50 Hz range | at most 1 % | 0.030 % | slow | model |
+| Model against transistors, full scale, 100 Hz range | at most 3 % | 0.16 % | fast | model and extracted, vco_cmp on OUT |
+| Range below full scale within 10 % of the fit, 50 Hz range (stretch) | at least 34 dB | 38.7 dB | tt | model |
+| Hold droop over 100 ms at 70 C, held at 0.3, 0.8 and 1.3 V | at most 10 mV | 0.091 mV | slow | schematic |
+| Buffer phase margin | at least 55 deg | 66.3 deg | fast | schematic |
 | Integrator phase margin | at least 55 deg | 89.0 deg | fast | extracted |
-| Buffer error VIN - HOLD | at most 10 mV | 0.41 mV | fast | schematic |
+| Buffer error VIN - HOLD, 12 mismatch samples a corner | at most 10 mV | 2.66 mV (offset sigma 1.13 to 1.22 mV) | fast, sample 1 | schematic |
+| Dark level VDARK - VIN, 12 mismatch samples a corner | at most 10 mV | 5.41 mV (sigma 1.84 to 1.95 mV) | fast, sample 9 | schematic |
 | Comparator decision error | at most 20 mV | 12.3 mV | fast | schematic |
-| Charge imbalance before Zero, 10 and 30 uA | at most 3 % | 0.039 % | fast, 30 uA | schematic |
-| Charge imbalance under mismatch, 72 runs | at most 3 % | 1.73 % | slow, 30 uA, sample 4 | schematic |
+| Charge imbalance before Zero, 10 and 30 uA | at most 3 % | 0.136 % | fast, 10 uA | schematic |
+| Charge imbalance under mismatch, 72 runs | at most 3 % | 0.48 % (sigma 0.13 to 0.21 %) | fast, 10 uA, sample 12 | schematic |
+| Electrode current peak over setting at each onset, 10 and 30 uA | at most 1.5 | 1.139 | tt, 30 uA | schematic |
 | Electrode charge at power-up, VDDD late | at most 0.15 nC | 2.0e-5 nC | slow | schematic |
+| VOK trip point on VDDD, mean and 3 sigma of 12 samples | 0.75 to 1.08 V | 0.757 V (fast) and 1.026 V (slow) | fast, slow | schematic |
 | Electrode charge after a reset inside a pulse | at most 0.15 nC | 0.053 nC | slow | schematic, logic as gates |
 | EVT during power-up and reset, full-scale light | at most 100 mV | 22.1 mV | fast | extracted |
 | OUT and summing node while VDDD is late | at most 10 mV | 0.10 mV | fast | extracted |
 | No event before the first sample after reset | 0 | 0 at every corner | all | extracted, kit's model |
 | First event after a negative signal | at most 20 ms | 12.60 ms (tt), 11.30 ms (slow), 14.00 ms (fast) | fast | extracted, kit's model, gear, outside CI (make whole) |
-| Quiescent current, VDD and VDDD | at most 16 uA | 12.35 uA | tt | stand-in model, CI (make standin-iq) |
+| Quiescent current, VDD and VDDD | at most 16 uA | 13.07 uA | tt | stand-in model, CI (make standin-iq) |
 | Least gap between phase pairs at the switch thresholds | at least 20 ns | 32.5 ns | fast | schematic |
 | Sequencer bench mismatches, unknown outputs after reset | 0 | 0, 0 | | logic |
 | Routed setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 999.5 ns, 0.122 ns | | stock OpenROAD flow |
@@ -124,6 +127,95 @@ with Newton voltage limiting, on which the whole channel runs to its end. On the
 the whole channel stops with its time step collapsed at an edge, so those rows stay open with a 'tool:'
 reason (section 9).
 
+### 5.1 Dark level and dark rate
+
+A pixel with no light must hold VIN at VDARK, because a positive VDARK - VIN gives a dark rate of about
+100 Hz per volt in the 100 Hz range. The dark level rests on matching in rstref, pix and buf, so it is judged
+under mismatch. The bench dark_level runs bias, rstref, pix, sh and buf as in the channel through a reset, a
+2 ms frame and a sample. The table below gives its samples at each corner and the dark rate computed from
+them by `python3 -m pixel.dark`, with the share of pixels that fire taken from a normal law with the samples'
+mean and sigma. The figures come from `make dark-mc` (60 samples a corner), run on 2026-12-23 on the work
+tree that commit fec469f carries.
+
+| Corner | Mean of VDARK - VIN | Sample sigma | Samples above zero | Pixels with a dark rate | Dark rate at +3 sigma |
+|---|---|---|---|---|---|
+| tt | -1.64 mV | 2.49 mV | 16 of 60 | 25.5 % | 0.58 Hz |
+| slow | -1.83 mV | 2.36 mV | 15 of 60 | 22.0 % | 0.53 Hz |
+| fast | -1.74 mV | 2.44 mV | 17 of 60 | 23.8 % | 0.56 Hz |
+
+About a quarter of the pixels therefore fire in the dark, at up to about 0.6 Hz (one pulse in 1.7 s) at
+3 sigma, against 3.7 Hz for the first circuit (12.3 mV of sigma). The follower on the photodiode carries the
+largest share, 1.9 mV, because a larger follower adds capacitance to PD and costs full-scale signal (note
+"Dark level under mismatch"). The sign-off row dark_level holds the worst of 12 samples a corner to 10 mV.
+Its 12-sample sigma (1.86, 1.84 and 1.95 mV at tt, slow and fast) scatters by about a fifth of itself, so the
+dark rate above is taken from the 60 samples.
+
+### 5.2 Charge balance under mismatch
+
+The cathodic current is IDRV mirrored by the sink units, and the anodic current is IDRV mirrored by the NMOS
+copy and the PMOS diode into the source units, so the diode on IDRV cancels between the phases and the copy,
+the diode and the two output rows set the imbalance under mismatch. Each of them is built of repeated unit
+instances (ten units for the copy and the diode, ten or thirty for each output row), so each unit takes its
+own mismatch draw. Nine of the ten copy units conduct only during the anodic phase, which keeps the rest
+current at 1 uA.
+
+The sign-off row imbalance_mc holds 12 samples a corner at each setting. A longer run outside CI,
+`make drv-mc`, takes 50 samples at slow and 30 uA and sets the DC current ratio of the same seeds beside
+them. The table below gives its figures, from the runs of 2026-12-23 on the driver of commit 66388fe
+recorded in "Driver runs under mismatch and at the highest rate".
+
+| Figure | Mean | Sample sigma | Worst |
+|---|---|---|---|
+| Imbalance of one pulse | -0.048 % | 0.185 % | -0.420 % |
+| DC current ratio, anodic over cathodic, less one | +0.029 % | 0.185 % | +0.396 % |
+| Transient's share (pulse less DC ratio) | -0.078 % | 0.0025 % | -0.083 % |
+
+The mean plus three sigma is 0.60 %, below the 1 % that the design allows for mismatch. The transient adds a
+nearly constant -0.078 %, because the anodic current ramps up more slowly than the cathodic one, and almost
+nothing that depends on mismatch.
+
+Each phase's current ramps up over about a microsecond, so the electrode current stays within 1.08 times the
+setting at 10 uA and 1.14 times at 30 uA at every corner (row drv_edge, at most 1.5).
+
+Zero lasts 1 ms, about 0.95 of the electrode's time constant, so part of each pulse's residual charge stays
+on the electrode. `make drv-train` runs eight pulses back to back at the highest rate (476 Hz) at 30 uA and
+reads the electrode's charge before each Zero. The table below gives the charge before the first and
+the last of eight Zero phases at 30 uA, from `signoff sim signoff/drvsim.toml drv_train` on the driver of
+commit 66388fe with the deck of commit e17ee48 (2026-12-24), and one mismatch sample run by drv-train's
+sample step with the deck's earlier options.
+
+| Corner | Before the first Zero | Before the eighth Zero (steady state) |
+|---|---|---|
+| tt | -0.0101 nC | -0.0158 nC |
+| slow | -0.0122 nC | -0.0195 nC |
+| fast | -0.0043 nC | -0.0065 nC |
+| slow, sample 46 of drv-mc (imbalance -0.42 %) | -0.0660 nC | -0.108 nC |
+
+The residual settles within about five pulses at about 1.6 times the first one, as the 0.37 of each
+residual that Zero leaves predicts, and stays below 0.11 nC in the worst sample, about 0.7 % of a 15 nC
+phase.
+
+### 5.3 Model against the whole VCO
+
+The transistor side of the agreement row is the drawn core's full-scale step over its window on bench
+phases, with vco_cmp and its down shifters loading OUT as in the channel. It holds no vco_ctl, so the event
+loop is checked by the whole VCO (bench vco_fs), which runs outside CI for its run time. The table below
+gives the model's full-scale rate in the 100 Hz range beside both. The model and core figures come from the
+model bench (`signoff sim signoff/pixel.toml model`, work tree of 2026-12-23 that commit d832da9 carries).
+The vco_fs figures are the runs on the drawn core recorded in "Whole-VCO and whole-channel runs", section 2:
+tt and fast with the deck's options, slow with chgtol 1e-13 and xtrtol 14.
+
+| Corner | Model | Core steps with vco_cmp | Whole VCO (vco_fs) | Model against whole VCO |
+|---|---|---|---|---|
+| tt | 103.07 Hz | 102.95 Hz | 103.09 Hz | -0.02 % |
+| slow | 102.52 Hz | 102.45 Hz | 102.56 Hz | -0.04 % |
+| fast | 103.67 Hz | 103.51 Hz | 103.63 Hz | +0.04 % |
+
+The model column is the model's rate with VIN driven from a source, as in vco_fs and in the agreement row
+(fs100_core_model_hz). With the front end's pedestal, offset and droop (fs100_model_hz) it reads 103.13,
+102.57 and 103.72 Hz. vco_fs counts whole clock cycles over two periods (193 to 195 cycles), so it resolves
+the rate to about 0.5 %. The comparators take 0.006 to 0.020 fC a cycle from OUT, about 0.02 % of full scale.
+
 ## 6 Error budget
 
 The model splits the full-scale error of the average rate in the 100 Hz range into the terms below, each
@@ -133,13 +225,13 @@ extracted core (the model bench, CI run named in section 5).
 | Term | 100 Hz, tt | 100 Hz, slow | 100 Hz, fast | 50 Hz, tt | 50 Hz, slow | 50 Hz, fast |
 |---|---|---|---|---|---|---|
 | Capacitor ratio CS to CW | 3.105 | 2.603 | 3.717 | 2.859 | 2.380 | 3.444 |
-| Charge injection | 0.090 | 0.026 | 0.100 | 0.032 | 0.005 | 0.033 |
+| Charge injection, comparators included | 0.084 | 0.008 | 0.081 | 0.024 | -0.032 | 0.014 |
 | Integrator gain (OTA) | 0.017 | 0.018 | 0.018 | 0.017 | 0.018 | 0.018 |
-| Window switches and OTA offset through CW | -0.010 | -0.007 | -0.014 | -0.010 | -0.007 | -0.014 |
-| Buffer offset and hold pedestal | 0.039 | 0.040 | 0.033 | 0.039 | 0.040 | 0.033 |
-| Droop over a 100 ms frame | 0.003 | 0.000 | 0.000 | 0.003 | 0.000 | 0.000 |
-| Step nonlinearity at full scale | -0.028 | -0.048 | -0.030 | -0.010 | -0.011 | 0.003 |
-| Sum | 3.221 | 2.632 | 3.828 | 2.934 | 2.426 | 3.520 |
+| Window switches and OTA offset through CW | -0.011 | -0.007 | -0.015 | -0.011 | -0.007 | -0.015 |
+| Buffer offset and hold pedestal | 0.054 | 0.052 | 0.048 | 0.054 | 0.052 | 0.048 |
+| Droop over a 100 ms frame | 0.003 | -0.001 | -0.001 | 0.003 | -0.001 | -0.001 |
+| Step nonlinearity at full scale | -0.026 | 0.000 | -0.027 | -0.008 | -0.008 | -0.009 |
+| Sum | 3.231 | 2.675 | 3.825 | 2.942 | 2.402 | 3.501 |
 
 The 50 Hz range's terms are given as a percentage of its own ideal 49.95 Hz.
 
@@ -147,11 +239,11 @@ The capacitor ratio dominates, above the 2 % that the plan's budget allowed for 
 units, because the wiring between the outer and inner plates of the sampling array adds about 3 fF, while
 CW and CINT follow the corner's MIM capacitance together. The ratio, not the capacitance, sets the rate, so the term moves by
 only 1.1 % from slow to fast. The nonlinearity of the average rate is small beside the limit of 1 %: the
-INL over 0.1 to 1.0 V is at most 0.051 % in the 100 Hz range and 0.022 % in the 50 Hz range.
+INL over 0.1 to 1.0 V is at most 0.030 % in both ranges.
 
 The noise of the sampled path is an estimate from .noise, since ngspice has no periodic noise analysis. At
-tt the held sample carries 47 uV rms and the buffer's output 763 uV rms, which give a period jitter of
-0.008 % at full scale and a rate error over one frame of 0.005 %.
+tt the held sample carries 50 uV rms and the buffer's output 461 uV rms, which give a period jitter of
+0.006 % at full scale and a rate error over one frame of 0.005 %.
 
 ## 7 Typical curves
 
@@ -174,6 +266,15 @@ The drawn core (`make layout-png`):
 The figures below are generated from the schematics by `scripts/schematic_png.sh` (`make
 schematic-png`).
 
+The pixel holds the photodiode's reset switch and its source follower with a unit sink on NB:
+
+![pix](figures/pix.png)
+
+rstref resets the pixel to VDARK plus the VGS of a replica of the pixel's follower. Its current is a copy
+of the pixel's own sink, turned round by a PMOS mirror, so the replica runs at the pixel's current:
+
+![rstref](figures/rstref.png)
+
 The hold buffer is a folded-cascode OTA with a PMOS input pair, closed around an NMOS source follower:
 
 ![buf](figures/buf.png)
@@ -188,8 +289,9 @@ and VSS in P1 and OUT in P2, each followed by an output NOR gate:
 
 ![vco_cmp](figures/vco_cmp.png)
 
-The driver mirrors IDRV into cascoded sinks and sources, scaled by ISEL, and its Zero switch shorts the
-electrode to VMID:
+The driver mirrors IDRV into cascoded sinks and sources of unit instances, scaled by ISEL. The anodic
+copy is ten units into ten diode units, nine of which conduct only in the anodic phase. The output cascode
+gates ramp from their own small sources, and the Zero switch shorts the electrode to VMID:
 
 ![drv](figures/drv.png)
 
@@ -208,3 +310,7 @@ Rows that stay open are listed in `signoff/pending`, each with its reason. They 
   which runs in CI with looser step control checked against the default.
 - The up shifters' residual kicks of up to 0.17 V outside the rails, and the VCO power-up with a 20 us
   VDDD ramp, which stops on the kit's model and runs on the stand-in.
+- A node of the clamp-high up shifters (ymid) without a DC path while VOK is low. Every row that holds
+  the shifters is met, and the fix comes with the redrawn shifters.
+- The lateral network and the seven-pixel cluster, and the drawn blocks with the channel's area and pitch,
+  which are not built yet.

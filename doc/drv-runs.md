@@ -70,17 +70,19 @@ in the following table, negative where the cathodic charge is the larger.
 | Corner | Before the first Zero, nC | Steady state, nC |
 |---|---|---|
 | tt | -0.0101 | -0.0158 |
-| slow | -0.0122 | no figure, stopped at 13.23 ms (-0.0194 before the sixth Zero) |
+| slow | -0.0122 | -0.0195 |
 | fast | -0.0043 | -0.0065 |
 | slow, sample 46 | -0.0660 | -0.1079 |
 
 At tt the steady-state residual is 1.57 times the first, as the time constant predicts, and it is about
-0.1 % of the phase charge (15.3 nC). At slow the run stopped with "Timestep too small" at the anodic onset
-of the seventh pulse (note "Driver pulse train: slow stops at the seventh anodic onset"), so signoff gives
-the corner no figure. The six residuals printed before the stop settle to -0.0194 nC, the fifth and sixth
-differing by 0.0001 nC, and that value is given here as a reading of the stopped run, not as a figure.
+0.1 % of the phase charge (15.3 nC). The first slow run, with reltol 1e-4 alone, stopped with "Timestep too
+small" at the anodic onset of the seventh pulse. With abstol 1e-10 added, which the deck now carries, slow ran
+to its end (note "Driver pulse train: slow stops at the seventh anodic onset"). The tt and fast figures of the
+table are from the deck with abstol 1e-10 (`signoff sim signoff/drvsim.toml drv_train --corner tt,fast --at
+isel=1`, 2026-12-24), and agree with the first runs without it to 0.0001 nC.
 
-Sample 46, the largest pulse imbalance of the 50 (-0.420 %, -64 pC), ran to its end at slow. Its
+Sample 46, the largest pulse imbalance of the 50 (-0.420 %, -64 pC), ran to its end at slow with the deck's
+earlier options (reltol 1e-4 alone). Its
 steady-state residual is -0.108 nC, 0.7 % of the phase charge. The deck of that run is `drv_balance`'s
 assembled deck of seed 46 with the train's circuit in its place, as `make drv-train` builds it, run with
 ngspice directly, since `signoff sim` runs samples from the first seed on.
