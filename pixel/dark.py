@@ -2,14 +2,11 @@
 # dark.py  dark rate from the dark level's mismatch samples
 # ----------------------------------------------------------------------------
 import math
-import pathlib
-import re
 import sys
 
-from pixel.standin import StandinError, figure
+from pixel.drvmc import DrvError, order, sample_runs, spread
 
 RATE_HZ_PER_V = 100.0
-RUN = re.compile(r"^(?P<corner>[a-z_0-9]+)_sample_(?P<sample>[0-9]+)$")
 
 
 class DarkError(Exception):
@@ -18,24 +15,16 @@ class DarkError(Exception):
 
 # ---- Samples -----------------------------------------------------------------
 # One folder a run, named CORNER_sample_N, each with the deck's run.log. Every
-# run must print dark_mv exactly once, or the corner has no figure.
+# run must print dark_mv exactly once, or there is no figure.
 def samples(folder):
-    folder = pathlib.Path(folder)
-    if not folder.is_dir():
-        raise DarkError(f"no folder {folder}")
+    try:
+        runs = sample_runs(folder, "run.log", "dark_mv")
+    except DrvError as error:
+        raise DarkError(str(error)) from error
     corners = {}
-    for run in sorted(folder.iterdir()):
-        match = RUN.match(run.name)
-        if not match:
-            continue
-        try:
-            value = figure(run / "run.log", "dark_mv")
-        except StandinError as error:
-            raise DarkError(str(error)) from error
-        corners.setdefault(match["corner"], {})[int(match["sample"])] = value
-    if not corners:
-        raise DarkError(f"{folder}: no sample runs")
-    return {corner: [runs[n] for n in sorted(runs)] for corner, runs in corners.items()}
+    for run in sorted(runs, key=order):
+        corners.setdefault(order(run)[0], []).append(runs[run])
+    return corners
 
 
 # ---- Dark rate ---------------------------------------------------------------
@@ -43,11 +32,11 @@ def samples(folder):
 # share comes from a normal law with the samples' mean and sigma; the count of
 # positive samples is printed beside it.
 def dark_rate(values_mv):
-    if len(values_mv) < 2:
-        raise DarkError(f"{len(values_mv)} samples, two needed")
-    count = len(values_mv)
-    mean = sum(values_mv) / count
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in values_mv) / (count - 1))
+    try:
+        stats = spread(values_mv)
+    except DrvError as error:
+        raise DarkError(str(error)) from error
+    count, mean, sigma = stats["samples"], stats["mean"], stats["sigma"]
     if sigma == 0:
         raise DarkError("samples do not scatter")
     share = 0.5 * math.erfc(-mean / (sigma * math.sqrt(2.0)))
