@@ -19,47 +19,50 @@ through an up shifter that VOK clamps to the reset state while VDDD is absent.
 ## 1 Results
 
 The table below is signoff's specification table from `signoff run signoff/pixel.toml`, run by
-`.ci/run` on a clean clone of commit 78e6758 on 2026-12-23. Every bench that holds vco_core simulates the drawn
+`.ci/run` on a clean clone of commit e17ee48 on 2026-12-24. Every bench that holds vco_core simulates the drawn
 core's extracted netlist (capacitance only). Rows whose bench holds nothing else are marked "met"; the others
 hold further blocks as schematics with estimated wire loads and are marked "met on the schematic". The same run
 gave SIGNOFF PASS for `signoff/vco_core.toml` (no DRC error, LVS match, step_nonlin met at tt, slow and
-fast), caught all six planted faults, and ended SIGNOFF OPEN for the channel with every failure on the
+fast), caught all seven planted faults (six in this configuration, one in the core's), and ended SIGNOFF OPEN for the channel with every failure on the
 pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole channel at typical, 100 Hz range, light for about 0.9 V: worst of pulse-rate error (% of 100 Hz full scale, against the held signal) and phase-width error (% of 500/100/500/1000 us) | at most 20 |  | % |  |  |  | not measured |
 | Whole channel at every corner: the same figure as main_tt | at most 20 |  | % |  |  |  | not measured |
-| Start-up: \|charge into the electrode\| from a supply ramp (vdd first, vddd late, 30 uA selected) through reset, before any VCO event | at most 0.15 | 1.9885e-05 | nC | slow | 1.5181e-05 | 1.9885e-05 | met on the schematic |
+| Start-up: \|charge into the electrode\| from a supply ramp (vdd first, vddd late, 30 uA selected) through reset, before any VCO event | at most 0.15 | 1.9874e-05 | nC | slow | 1.5017e-05 | 1.9874e-05 | met on the schematic |
 | Full-scale frequency, 100 Hz range, 1.0 V signal, mean of two periods (extracted VCO core) | at least 80, at most 120 |  | Hz |  |  |  | not measured |
 | Integrator step charge, 100 Hz range over 50 Hz range, under mismatch (extracted VCO core) | at least 1.94, at most 2.06 | 2.0084 |  | tt sample 1 | 1.9987 | 2.0084 | met |
 | Integrator step nonlinearity over 0.1 to 1.0 V, % of full-scale step, worse of both ranges (extracted VCO core) | at most 0.5 | 0.036625 | % | slow | 0.021872 | 0.036625 | met |
-| \|Hold droop\| over 100 ms at 70 C (schematic) | at most 10 | 0.10724 | mV | tt temp=70 | 0.03966 | 0.10724 | met on the schematic |
-| Sample-and-hold buffer phase margin, loaded by the VCO input (schematic) | at least 55 | 78.382 | deg | fast | 78.382 | 80.388 | met on the schematic |
+| \|Hold droop\| over 100 ms at 70 C (schematic) | at most 10 | 0.090959 | mV | slow temp=70 | 0.0241 | 0.090959 | met on the schematic |
+| Sample-and-hold buffer phase margin, loaded by the VCO input (schematic) | at least 55 | 66.266 | deg | fast | 66.266 | 67.118 | met on the schematic |
 | Stability: integrator amplifier phase margin in its transfer-phase feedback (schematic) | at least 55 | 89.01 | deg | fast | 89.01 | 89.407 | met |
-| \|Charge imbalance\| before Zero at 10 uA (isel=0) and 30 uA (isel=1), every corner (schematic) | at most 3 | 0.038768 | % | fast isel=1 | 0.0019044 | 0.038768 | met on the schematic |
-| \|Charge imbalance\| before Zero at 10 and 30 uA under mismatch at every corner (schematic) | at most 3 | 1.7297 | % | slow isel=1 sample 4 | 0.0048329 | 1.7297 | met on the schematic |
+| \|Charge imbalance\| before Zero at 10 uA (isel=0) and 30 uA (isel=1), every corner (schematic) | at most 3 | 0.13596 | % | fast isel=0 | 0.022579 | 0.13596 | met on the schematic |
+| \|Charge imbalance\| before Zero at 10 and 30 uA under mismatch at every corner (schematic) | at most 3 | 0.47555 | % | fast isel=0 sample 12 | 0.00035738 | 0.47555 | met on the schematic |
 | Quiescent current of vdd and vddd, reference branch included, electrode current excluded, from a transient (schematic) | at most 16 |  | uA |  |  |  | not measured |
-| Average-rate INL over 0.1 to 1.0 V, 100 Hz range, % of full scale (model) | at most 1 | 0.050924 | % | slow | 0.029416 | 0.050924 | met on the schematic |
-| Average-rate INL over 0.1 to 1.0 V, 50 Hz range, % of full scale (model) | at most 1 | 0.022264 | % | slow | 0.010005 | 0.022264 | met on the schematic |
-| \|Model full-scale frequency / transistor full-scale frequency - 1\|, 100 Hz range, same corner | at most 3 | 0.13755 | % | fast | 0.075662 | 0.13755 | met on the schematic |
-| Stretch: INL at most 0.3 %, 100 Hz range (model) | at most 0.3 | 0.050924 | % | slow | 0.029416 | 0.050924 | met on the schematic (stretch) |
-| Stretch: INL at most 0.3 %, 50 Hz range (model) | at most 0.3 | 0.022264 | % | slow | 0.010005 | 0.022264 | met on the schematic (stretch) |
-| Stretch: range below full scale, 50 Hz range, over which the rate stays within 10 % of the linear fit (model) | at least 34 | 38.3 | dB | tt | 38.3 | 41.6 | met on the schematic (stretch) |
+| Average-rate INL over 0.1 to 1.0 V, 100 Hz range, % of full scale (model) | at most 1 | 0.029565 | % | fast | 0.018122 | 0.029565 | met on the schematic |
+| Average-rate INL over 0.1 to 1.0 V, 50 Hz range, % of full scale (model) | at most 1 | 0.030128 | % | slow | 0.008941 | 0.030128 | met on the schematic |
+| \|Model full-scale frequency / transistor full-scale frequency - 1\|, 100 Hz range, same corner | at most 3 | 0.15814 | % | fast | 0.073431 | 0.15814 | met on the schematic |
+| Stretch: INL at most 0.3 %, 100 Hz range (model) | at most 0.3 | 0.029565 | % | fast | 0.018122 | 0.029565 | met on the schematic (stretch) |
+| Stretch: INL at most 0.3 %, 50 Hz range (model) | at most 0.3 | 0.030128 | % | slow | 0.008941 | 0.030128 | met on the schematic (stretch) |
+| Stretch: range below full scale, 50 Hz range, over which the rate stays within 10 % of the linear fit (model) | at least 34 | 38.7 | dB | tt | 38.7 | 47.3 | met on the schematic (stretch) |
 | Sequencer self-checking bench: mismatches against its reference timing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs that are unknown (x or z) after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst routed setup slack at slow and fast Liberty corners, 5 % derate | at least 0 | 999.54 | ns | tt | 999.54 | 999.54 | met |
 | Worst routed hold slack at slow and fast Liberty corners, 5 % derate | at least 0 | 0.1223 | ns | tt | 0.1223 | 0.1223 | met |
 | Detailed-routing violations of the sequencer's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Buffer \|VIN - HOLD\| over HOLD = 0.3 to 1.3 V (schematic) | at most 10 | 0.41038 | mV | fast | 0.18011 | 0.41038 | met on the schematic |
+| Buffer \|VIN - HOLD\| over HOLD = 0.3 to 1.3 V under mismatch at every corner (schematic) | at most 10 | 2.6599 | mV | fast sample 1 | 0.19015 | 2.6599 | met on the schematic |
+| \|VDARK - VIN\| of a pixel with no light after a 2 ms frame, under mismatch at every corner (schematic) | at most 10 | 5.4139 | mV | fast sample 9 | 0.079019 | 5.4139 | met on the schematic |
+| VDDD at which VOK rises on a slow VDDD ramp, mean +- 3 sigma of 12 mismatch samples (schematic) | at least 0.75, at most 1.08 | 0.75707 | V | fast, 3sigma of 12 samples | 0.75707 | 1.0263 | met on the schematic |
 | Worst distance of a comparator decision from its threshold, both comparators (schematic) | at most 20 | 12.306 | mV | fast | 4.4149 | 12.306 | met on the schematic |
 | 1 if an event comes before the end of the first sample after reset, with an empty hold capacitor (drawn core extracted, other cells schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Time from full-scale light to the first event after a slightly negative signal held OUT near VLO (drawn core extracted, other cells schematic) | at most 20 |  | ms |  |  |  | not measured |
 | EVT's highest level from a supply ramp with VDDD 200 us late to 200 us after RSTN rises, full-scale light (drawn core extracted, other cells schematic) | at most 100 | 22.137 | mV | fast | 14.569 | 22.137 | met on the schematic |
 | \|OUT - VDARK\| while VDDD is late: the VOK-low state holds the integrator cleared (drawn core extracted, other cells schematic) | at most 10 | 0.10042 | mV | fast | 0.08098 | 0.10042 | met on the schematic |
 | \|Summing node - VDARK\| while VDDD is late (drawn core extracted, other cells schematic) | at most 10 | 0.10033 | mV | fast | 0.080916 | 0.10033 | met on the schematic |
+| Electrode current peak in the first 10 us of each phase over that phase's settled current, worse of both onsets, at 10 and 30 uA (schematic) | at most 1.5 | 1.1406 |  | fast isel=1 | 1.0759 | 1.1406 | met on the schematic |
 | Least gap between phase pairs at each switch's threshold (schematic) | at least 20 | 32.529 | ns | fast | 32.529 | 57.301 | met on the schematic |
-| \|Electrode charge\| when Zero opens after a 100 us reset at the end of a 30 uA cathodic phase (schematic, sequencer as logic) | at most 0.15 | 0.053464 | nC | slow | 0.047099 | 0.053464 | met on the schematic |
+| \|Electrode charge\| when Zero opens after a 100 us reset at the end of a 30 uA cathodic phase (schematic, sequencer as logic) | at most 0.15 | 0.053338 | nC | slow | 0.046998 | 0.053338 | met on the schematic |
 
 The whole VCO's dark start (vco_dark, row dark_start) now runs in the sign-off at tt, slow and fast, with
 looser step control (chgtol 1e-13, xtrtol 14) that moved the integrator's step per cycle by at most 0.61 uV
@@ -115,8 +118,8 @@ ran to its end and gave those at slow and fast.
 | slow, drawn core | 0.918 V | 93.46 Hz (91.76 Hz) | 499.84, 100.16, 499.84, 999.83 | 1.69 % | 7521 s |
 | fast, drawn core | 0.914 V | 94.34 Hz (91.41 Hz) | 499.89, 100.11, 499.89, 999.88 | 2.93 % | 5327 s |
 
-The quiescent current on the stand-in is 12.35 uA at tt against 16 uA (iq deck, 3.5 ms in 662 to 764 s of CPU on
-the drawn core, the same figure as on the schematic core).
+The quiescent current on the stand-in is 13.07 uA at tt against 16 uA (iq deck, 3.5 ms, in the CI run of
+commit e17ee48), 0.7 uA more than before the dark path was resized (12.35 uA).
 CI runs this iq deck on the stand-in at tt beside the sign-off (`make standin-iq`) and fails if the figure is
 missing or above the specification's 16 uA.
 The logic's gates are XSPICE, so only its port buffers draw from VDDD (7.5 nA). The document "Whole-VCO and
@@ -167,12 +170,15 @@ none.
 | vco_recover, 28 ms, kit's model, gear, drawn core | 84, 113 and 91 min of wall time (tt, slow, fast) |
 | vco_dark, 10.5 ms, kit's model, each corner, deck's options before chgtol 1e-13 and xtrtol 14 | 20 to 37 min of wall time |
 | vco_dark, 10.5 ms, kit's model, each corner, in the CI run of commit 78e6758 | 12.3, 17.7 and 12.2 min of wall time (tt, slow, fast) |
+| vco_dark, the same, in the CI run of commit e17ee48 | 15, 21 and 15 min of wall time (tt, slow, fast) |
 | vco_fs, 33 ms, kit's model, slow, drawn core, chgtol 1e-13 and xtrtol 14 | about 54 min of wall time |
 
-The whole `.ci/run` on a clean clone of commit 78e6758 (empty HOME) took 21 min 54 s of wall time on 8
-cores, with four ngspice runs outside CI beside it (the stand-in chain at slow and fast, and vco_recover at
-slow on both models). Its sign-off took 1196 s for the specification's rows, set by vco_dark at slow, and
-89 s for the planted faults. The stand-in iq run beside it gave 12.35 uA.
+The whole `.ci/run` on a clean clone of commit e17ee48 (empty HOME) took 34 min 12 s of wall time on 8
+cores with nothing else running, over the aim of 30 minutes. Its sign-off took 1651 s for the specification's
+rows, set by vco_dark at slow (21 min), and 370 s for the planted faults, most of it the anodic-unit fault,
+which runs drv_balance at every corner and setting. The stand-in iq run beside it gave 13.07 uA. The run of
+commit 78e6758 took 21 min 54 s. The run before e17ee48, with drv_balance stepping at 50 ns, took 46 min 17 s
+with two ngspice runs beside it, 7,892 s of it the 78 drv_balance runs.
 
 ## 6 Tools
 
