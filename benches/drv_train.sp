@@ -39,8 +39,9 @@ vmids    vmids    0        {vdd/2}
 rmid     vmids    vmid     100
 
 * The residual is a few hundredths of a percent of the phase charge, so the
-* tolerance and step limit are drv_balance's: reltol 1e-4 places each phase
-* onset to well under a microsecond, and 50 ns resolves the onsets. At slow
+* tolerance is drv_balance's: reltol 1e-4 places each phase onset to well
+* under a microsecond. The 50 ns step limit, with which the recorded figures
+* were made, resolves the onsets (drv_balance now steps at 200 ns). At slow
 * the seventh anodic onset stopped with the step collapsed on VDDD's branch
 * current under the default abstol; the electrode's 100 nF stamps a large
 * conductance at a short step, so abstol is 1e-10, as in the chain.
