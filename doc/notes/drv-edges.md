@@ -51,7 +51,8 @@ The ramp delays each phase's current by about a microsecond, so the charge above
 microsecond is now negative, -4 to -30 pC. The imbalance at 30 uA rose from 0.015 % to 0.10 % at tt, because
 the anodic ramp is slower than the cathodic one.
 
-The bench now limits the step to 50 ns. The same deck with `method=gear` gave the same peaks, 90.80 and
+The bench limited the step to 50 ns for these runs; it now steps at 200 ns, which at tt gave the imbalance
+within 0.0003 % and the edge ratio within 0.001 of 50 ns. The same deck with `method=gear` gave the same peaks, 90.80 and
 65.81 uA on the old driver against 90.50 and 66.18 uA with the trapezoidal rule, and 32.94 against 32.93 uA
 on the new one. With the step limit, neither method shows ringing: the largest sample-to-sample zigzag in the
 10 us after an onset is 0.32 uA with the trapezoidal rule and 0.18 uA with gear on the old driver, 0.77 and
