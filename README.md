@@ -163,7 +163,7 @@ none.
 | iq, 3.5 ms, stand-in, tt | 627 s of CPU (662 to 764 s on the drawn core, machine loaded) |
 | vco_fs, 33 ms, kit's model, tt and fast, drawn core | about 112 min of wall time each, machine loaded |
 | model bench, each corner | 100 to 150 s of wall time (vco_cmp and its down shifters on OUT) |
-| drv_balance, each run | about 10 s of wall time on an idle machine (step limited to 200 ns), 60 s at 50 ns |
+| drv_balance, each run | about 19 s of wall time at a 200 ns step limit against 58 s at 50 ns (tt, two runs side by side, machine loaded by CI) |
 | seq_flow, both logic blocks | about 80 s of wall time on 2 cores |
 | vco_fs, 33 ms, kit's model, tt | about 78 min of wall time |
 | vco_recover, 25 ms, kit's model, tt | about 60 min of wall time |
