@@ -294,3 +294,12 @@ X1     minor     In lvluph and lvluphl the node ymid, between    An NMOS from ym
                  driver copies that stopped with an earlier
                  driver
 =====  ========  ==============================================  ========================================  ==================================  ====================================================
+
+Reading the dark-level bench's drive found one more item, entered below.
+
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+Id     Severity  Failing case                                    Fix                                       Test or run                         Result
+=====  ========  ==============================================  ========================================  ==================================  ====================================================
+D1     minor     Dark-level figures held only for the bench's    Datasheet states the 1 kOhm, 1 us drive   Reading the dark_level bench        Stated in datasheet sections 2, 5 and 5.1; no run
+                 unstated 1 us RSTB edge                         and CPD 50 fF
+=====  ========  ==============================================  ========================================  ==================================  ====================================================

@@ -28,7 +28,7 @@ The pins of the channel are listed below.
 | VDD, VSS | 3.0 to 3.6 V | analog supply, VCO and driver |
 | VDDD | 1.2 V +-10 % | logic and the low side of the level shifters |
 | PD | analog | photodiode node |
-| RSTB | VDD logic | global pixel reset, active low |
+| RSTB | VDD logic | global pixel reset, active low; the dark level of section 5.1 is given for a 1 us rising edge |
 | SMP | VDD logic | sample, high tracks |
 | VDARK | analog, 1.30 V | dark reference, sinks 0.5 uA |
 | IREF | analog | 1 uA drawn out of the pin to VSS |
@@ -102,7 +102,7 @@ Source column names a run outside CI. "Extracted" means the drawn vco_core's ext
 | Buffer phase margin | at least 55 deg | 66.3 deg | fast | schematic |
 | Integrator phase margin | at least 55 deg | 89.0 deg | fast | extracted |
 | Buffer error VIN - HOLD, 12 mismatch samples a corner | at most 10 mV | 2.66 mV (offset sigma 1.13 to 1.22 mV) | fast, sample 1 | schematic |
-| Dark level VDARK - VIN, 12 mismatch samples a corner | at most 10 mV | 5.41 mV (sigma 1.84 to 1.95 mV) | fast, sample 9 | schematic |
+| Dark level VDARK - VIN, 12 mismatch samples a corner | at most 10 mV | 5.41 mV (sigma 1.84 to 1.95 mV) | fast, sample 9; RSTB and SMP edges 1 us, CPD 50 fF | schematic |
 | Comparator decision error | at most 20 mV | 12.3 mV | fast | schematic |
 | Charge imbalance before Zero, 10 and 30 uA | at most 3 % | 0.136 % | fast, 10 uA | schematic |
 | Charge imbalance under mismatch, 72 runs | at most 3 % | 0.48 % (sigma 0.13 to 0.21 %) | fast, 10 uA, sample 12 | schematic |
@@ -132,10 +132,12 @@ reason (section 9).
 A pixel with no light must hold VIN at VDARK, because a positive VDARK - VIN gives a dark rate of about
 100 Hz per volt in the 100 Hz range. The dark level rests on matching in rstref, pix and buf, so it is judged
 under mismatch. The bench dark_level runs bias, rstref, pix, sh and buf as in the channel through a reset, a
-2 ms frame and a sample. The table below gives its samples at each corner and the dark rate computed from
-them by `python3 -m pixel.dark`, with the share of pixels that fire taken from a normal law with the samples'
-mean and sigma. The figures come from `make dark-mc` (60 samples a corner), run on 2026-12-23 on the work
-tree that commit fec469f carries.
+2 ms frame and a sample with RSTB and SMP driven through 1 kOhm with 1 us edges and CPD = 50 fF. A faster
+RSTB edge leaves more of the reset switch's charge on PD and lowers VDARK - VIN, so the figures below hold
+for that drive. The table below gives its samples at each corner and the dark rate computed from them by
+`python3 -m pixel.dark`, with the share of pixels that fire taken from a normal law with the samples' mean
+and sigma. The figures come from `make dark-mc` (60 samples a corner), run on 2026-12-23 on the work tree
+that commit fec469f carries.
 
 | Corner | Mean of VDARK - VIN | Sample sigma | Samples above zero | Pixels with a dark rate | Dark rate at +3 sigma |
 |---|---|---|---|---|---|
